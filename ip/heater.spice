@@ -1,0 +1,42 @@
+* syltrimref heater driver
+
+.subckt heater VDD VSS VREF HEAT HC
+
+* enable, inverted onto VDD
+* 1u/0.5u: sinks the weak pull-up with a wide margin
+XMS1 sw1 HEAT VSS VSS sg13_lv_nmos w=1u l=0.5u
+* 2u/0.5u: its gate sits on VREF so that sw1 stays below 0.8 V and the thin-oxide switch never sees VDD
+XMC1 heat_b VREF sw1 VSS sg13_hv_nmos w=2u l=0.5u
+* 0.5u/40u: always-on pull-up, long to hold its on current to a few uA
+XMPL heat_b VSS VDD VDD sg13_hv_pmos w=0.5u l=40u
+* 2u/0.5u and 1u/0.5u: plain inverter, no static current in either state
+XMPI enable heat_b VDD VDD sg13_hv_pmos w=2u l=0.5u
+XMNI enable heat_b VSS VSS sg13_hv_nmos w=1u l=0.5u
+* 4u/0.5u: returns the mirror gate to VDD within about 30 ns
+XMPU gate enable VDD VDD sg13_hv_pmos w=4u l=0.5u
+
+* error amplifier
+* 4u/2u: near weak inversion at 4 uA for gm, long for matching
+XMN1 diode fb tail VSS sg13_hv_nmos w=4u l=2u
+XMN2 gate VREF tail VSS sg13_hv_nmos w=4u l=2u
+* 1u/1u: same current density as the mirror unit, so the output rests at the mirror's gate voltage
+XMP1 diode diode VDD VDD sg13_hv_pmos w=1u l=1u
+XMP2 gate diode VDD VDD sg13_hv_pmos w=1u l=1u
+* about 40k: 7 to 9 uA of tail from the 0.3 V left under the pair
+XRT tail tail_sw VSS rppd w=1u l=154u
+* 2u/0.5u: small drop at the tail current
+XMST tail_sw HEAT VSS VSS sg13_lv_nmos w=2u l=0.5u
+
+* reference branch
+* 8u/1u: mirror unit at 45 uA, long enough that its 0.35 V lower drain costs 0.2 %
+XMPR fb gate VDD VDD sg13_hv_pmos w=8u l=1u
+* about 26.7k for 45 uA, 1/40 of the heater current
+* The typical power is set to 1.475 mW rather than 1.5 mW, because the fast rppd corner
+* raises the power by 10.4 % and the slow one lowers it by 8.3 %.
+XRR fb VSS VSS rppd w=2u l=206u
+
+* heater source
+* 40 fingers of the 8u/1u unit, 1.80 mA at typical
+XMPO HC gate VDD VDD sg13_hv_pmos w=320u l=1u ng=40
+
+.ends heater

@@ -1,0 +1,13 @@
+* Start-up: injects into VREF until the bias current flows
+.subckt startup VDD VSS VREF NB
+
+* detector, a copy of the bias diode; sinks 1 uA once the loop is up
+XMD A NB VSS VSS sg13_hv_nmos w=4u l=2u
+
+* weak pull-up, about 0.3 uA, loses to the detector above 30 % bias
+XMU A VSS VDD VDD sg13_hv_pmos w=0.3u l=40u
+
+* injector, follower from VDD while A is high
+XMI VDD A VREF VSS sg13_hv_nmos w=1u l=2u
+
+.ends startup
