@@ -1,9 +1,32 @@
 * Two-stage error amplifier with indirect Miller compensation
 .subckt amp VDD VSS INP INN OUT CL NB
 
-* input pair, long channel to keep gm and Cc small
-XM1 N1 INN T VSS sg13_hv_nmos w=2u l=8u
-XM2 X INP T VSS sg13_hv_nmos w=2u l=8u
+* input pair, long channel and degenerated to keep gm and Cc small
+XM1 N1 INN S1 VSS sg13_hv_nmos w=2u l=8u
+XM2 X INP S2 VSS sg13_hv_nmos w=2u l=8u
+
+* degeneration, 10 units of 24.7 kOhm a side, gm falls 2.5 times
+* The mirror's own pole (M3C into CM) then sits ten times above the loop's unity gain.
+XRS1_1 S1 SA1 VSS rppd w=1u l=96u
+XRS1_2 SA1 SA2 VSS rppd w=1u l=96u
+XRS1_3 SA2 SA3 VSS rppd w=1u l=96u
+XRS1_4 SA3 SA4 VSS rppd w=1u l=96u
+XRS1_5 SA4 SA5 VSS rppd w=1u l=96u
+XRS1_6 SA5 SA6 VSS rppd w=1u l=96u
+XRS1_7 SA6 SA7 VSS rppd w=1u l=96u
+XRS1_8 SA7 SA8 VSS rppd w=1u l=96u
+XRS1_9 SA8 SA9 VSS rppd w=1u l=96u
+XRS1_10 SA9 T VSS rppd w=1u l=96u
+XRS2_1 S2 SB1 VSS rppd w=1u l=96u
+XRS2_2 SB1 SB2 VSS rppd w=1u l=96u
+XRS2_3 SB2 SB3 VSS rppd w=1u l=96u
+XRS2_4 SB3 SB4 VSS rppd w=1u l=96u
+XRS2_5 SB4 SB5 VSS rppd w=1u l=96u
+XRS2_6 SB5 SB6 VSS rppd w=1u l=96u
+XRS2_7 SB6 SB7 VSS rppd w=1u l=96u
+XRS2_8 SB7 SB8 VSS rppd w=1u l=96u
+XRS2_9 SB8 SB9 VSS rppd w=1u l=96u
+XRS2_10 SB9 T VSS rppd w=1u l=96u
 
 * tail, two units of the bias diode (2 uA)
 XMT T NB VSS VSS sg13_hv_nmos w=8u l=2u
@@ -24,8 +47,8 @@ XM7 OUT NB VSS VSS sg13_hv_nmos w=8u l=2u
 
 * compensation into the cascode source, and its twin on the diode side
 * so that supply ripple on S3 and S4 cancels in the mirror
-XCC OUT S4 cap_cmim w=80u l=80u
-XCM S3 VSS cap_cmim w=80u l=80u
+XCC OUT S4 cap_cmim w=51.6u l=51.6u
+XCM S3 VSS cap_cmim w=51.6u l=51.6u
 
 * load capacitor on VREF
 XCL CL VSS cap_cmim w=258u l=258u

@@ -15,10 +15,19 @@ XMNI enable heat_b VSS VSS sg13_hv_nmos w=1u l=0.5u
 * 4u/0.5u: returns the mirror gate to VDD within about 30 ns
 XMPU gate enable VDD VDD sg13_hv_pmos w=4u l=0.5u
 
+* VREF filter, 100 kOhm and 5 pF (320 kHz)
+* The pair's gate charge and this loop's ringing would otherwise reach VREF, whose
+* impedance peaks near 2 MHz, and the two loops oscillated there together.
+XRF1 VREF rf1 VSS rppd w=1u l=96u
+XRF2 rf1 rf2 VSS rppd w=1u l=96u
+XRF3 rf2 rf3 VSS rppd w=1u l=96u
+XRF4 rf3 vref_filtered VSS rppd w=1u l=96u
+XCF vref_filtered VSS cap_cmim w=57.7u l=57.7u
+
 * error amplifier
 * 4u/2u: near weak inversion at 4 uA for gm, long for matching
 XMN1 diode fb tail VSS sg13_hv_nmos w=4u l=2u
-XMN2 gate VREF tail VSS sg13_hv_nmos w=4u l=2u
+XMN2 gate vref_filtered tail VSS sg13_hv_nmos w=4u l=2u
 * 1u/1u: same current density as the mirror unit, so the output rests at the mirror's gate voltage
 XMP1 diode diode VDD VDD sg13_hv_pmos w=1u l=1u
 XMP2 gate diode VDD VDD sg13_hv_pmos w=1u l=1u

@@ -7,7 +7,7 @@ XMD A NB VSS VSS sg13_hv_nmos w=4u l=2u
 * weak pull-up, about 0.3 uA, loses to the detector above 30 % bias
 XMU A VSS VDD VDD sg13_hv_pmos w=0.3u l=40u
 
-* injector, follower from VDD while A is high
-XMI VDD A VREF VSS sg13_hv_nmos w=1u l=2u
+* injector, follower from VDD while A is high, long to hold it near 10 uA
+XMI VDD A VREF VSS sg13_hv_nmos w=1u l=8u
 
 .ends startup

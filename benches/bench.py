@@ -1,0 +1,163 @@
+"""Shared pieces of the command benches: decks, heating, ngspice runs and readings."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from syltrimref import measure  # noqa: E402
+
+CODES = 16
+
+# 10 K/mW between the heater's power and the core pair, from the specification
+THERMAL_RESISTANCE_K_PER_MW = 10.0
+
+# the core's pair units and the resistors that set the PTAT term
+HEATED_BJT = re.compile(r"^(XQ[12]_\d+ .*npn13G2.*)$", re.IGNORECASE)
+HEATED_RESISTOR = re.compile(r"^(XR(?:1_|2_|S)\d+ .*rppd.*)$", re.IGNORECASE)
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+TAPS = " ".join(f"a{code}" for code in range(1, CODES))
+
+
+# static code through the buffers, 1 Ohm supplies and the sampling load's average
+DC_ENVIRONMENT = f"""
+.param code=0 heat=0
+.include {ROOT / 'benches/supplies.inc'}
+.include {ROOT / 'benches/static_code.inc'}
+.include {ROOT / 'benches/nodeset.inc'}
+Xip vdd vss vssh vddd vref {TAPS} ah syltrimref
+RADC vref 0 500k
+XCADC vref 0 cap_cmim w=36.5u l=36.5u
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def signoff_files():
+    """The header and netlist that signoff hands a command bench."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return header, netlist, folder
+
+
+def heated_netlist(netlist_text):
+    """Copy of the netlist in which the pair and R1/R2 follow the parameter core_rise."""
+    lines = []
+    in_core = False
+    bjt = resistors = 0
+    for line in netlist_text.splitlines():
+        stripped = line.strip()
+        lowered = stripped.lower()
+        if lowered.startswith(".subckt core "):
+            in_core = True
+        elif lowered.startswith(".ends") and in_core:
+            in_core = False
+        elif in_core and HEATED_BJT.match(stripped):
+            line = f"{stripped} dtemp={{core_rise}}"
+            bjt += 1
+        elif in_core and HEATED_RESISTOR.match(stripped):
+            line = f"{stripped} trise={{core_rise}}"
+            resistors += 1
+        lines.append(line)
+    if bjt != 36 or resistors == 0:
+        raise BenchError(f"heating reached {bjt} pair units and {resistors} resistors, expected 36 and R1/R2")
+    return "\n".join(lines) + "\n"
+
+
+def deck_head(title, header, netlist_copy):
+    return "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist_copy}",
+        f".include {ROOT / 'ip/bgr.spice'}",
+        f".include {ROOT / 'ip/syltrimref.spice'}",
+        ".param core_rise=0",
+        "",
+    ])
+
+
+def run(deck_text, folder, name):
+    """Runs one deck in folder; returns its log, raising on any ngspice error."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=stream, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()
+              or "timestep too small" in line.lower()]
+    if status != 0 or errors:
+        raise BenchError(f"ngspice failed on {deck} (exit {status}): {errors[:3]}; see {log}")
+    return text
+
+
+def readings(log_text, prefix):
+    """Values echoed as 'prefix_NAME = number'."""
+    values = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1).startswith(prefix):
+            try:
+                values[match.group(1)[len(prefix):]] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable value in '{line.strip()}'") from None
+    return values
+
+
+def series(values, name, count=CODES):
+    missing = [code for code in range(count) if f"{name}{code}" not in values]
+    if missing:
+        raise BenchError(f"no reading {name} for codes {missing}")
+    return [values[f"{name}{code}"] for code in range(count)]
+
+
+def sweep_deck(head, environment):
+    """All codes, heater off, -20 to 85 C in 5 K steps, each sweep from 25 C outward."""
+    lines = [head, environment, ".control", "let index = 0", "while index < 16",
+             "  alterparam code = $&index", "  reset",
+             "  dc temp 25 85 5", "  wrdata sweep_up_{$&index}.txt v(vref)",
+             "  dc temp 25 -20 -5", "  wrdata sweep_down_{$&index}.txt v(vref)",
+             "  let index = index + 1", "end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_sweeps(folder):
+    """Temperatures and VREF of every code from the sweep files."""
+    temperatures = None
+    table = []
+    for code in range(CODES):
+        up_t, (up_v,) = measure.read_wrdata(folder / f"sweep_up_{code}.txt", 1)
+        down_t, (down_v,) = measure.read_wrdata(folder / f"sweep_down_{code}.txt", 1)
+        if abs(up_t[0] - 25) > 1e-9 or abs(down_t[0] - 25) > 1e-9:
+            raise BenchError(f"sweep of code {code} does not start at 25 C")
+        temps = list(down_t[::-1]) + list(up_t[1:])
+        volts = list(down_v[::-1]) + list(up_v[1:])
+        if temperatures is None:
+            temperatures = temps
+        elif temps != temperatures:
+            raise BenchError(f"sweep of code {code} has other temperatures")
+        table.append(volts)
+    if temperatures[0] > -20 or temperatures[-1] < 85:
+        raise BenchError("the sweep does not reach both ends of -20 to 85 C")
+    return temperatures, table
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

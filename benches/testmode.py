@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""testmode bench: the whole IP with trimseq stepping the codes, the procedure, then normal mode."""
+
+import subprocess
+import sys
+
+import bench
+from bench import BenchError, measure
+from syltrimref.procedure import ImplausibleReadings, choose_code
+
+STEP = 20e-6
+FIRST_STEP = 20e-6
+PERIOD = 1e-6
+READ_PERIODS = 5
+STEPS = 32
+SEQUENCE_END = FIRST_STEP + STEPS * STEP
+NORMAL_END = 120e-6
+
+SAVED = ("v(vref) v(xip.xbgr.c1) v(xip.xbgr.xcore.e) v(xip.xbgr.c2) v(xip.xbgr.xcore.e2) "
+         "v(xip.xbgr.hc) v(vssh)")
+
+SOURCES = """
+VDDS vdds 0 pwl(0 0 10u {{vdd}})
+RDD vdds vdd 1
+VDDDS vddds 0 pwl(0 0 10u {{vddd}})
+RDDD vddds vddd 1
+RSS vss 0 1
+RSSH vssh 0 1
+
+* tester pins through 1 kOhm with 2 ns edges
+VRSTN rstn_s 0 pwl(0 0 15u 0 15.002u {{vddd}})
+RRSTN rstn_s rstn 1k
+VTEST test_s 0 pwl(0 0 {test_rise} 0 {test_rise_end} {{vddd}})
+RTEST test_s test 1k
+VTCLK tclk_s 0 pulse(0 {{vddd}} {first_edge} 2n 2n 100n {step})
+RTCLK tclk_s tclk 1k
+{trim_pins}
+Xseq tclk rstn test trim0 trim1 trim2 trim3 vddd vss {taps} ah trimseq_cosim
+Xip vdd vss vssh vddd vref {taps} ah syltrimref
+.include {adc_load}
+.options method=gear
+"""
+
+CONTROL = """
+.control
+save {saved}
+tran 20n {stop} uic
+wrdata {name}.txt {saved}
+.endc
+.end
+"""
+
+
+def trim_pins(code):
+    lines = []
+    for bit in range(4):
+        level = "{vddd}" if (code >> bit) & 1 else "0"
+        lines.append(f"VTRIM{bit} trim{bit}_s 0 {level}")
+        lines.append(f"RTRIM{bit} trim{bit}_s trim{bit} 1k")
+    return "\n".join(lines)
+
+
+def transient_deck(head, name, test, code, stop):
+    # TEST rises with step 0 at FIRST_STEP; TCLK edges fall half a us after each step's
+    # reading window, so every reading spans whole load periods
+    test_rise = FIRST_STEP if test else 1.0
+    sources = SOURCES.format(
+        test_rise=f"{test_rise:g}", test_rise_end=f"{test_rise + 2e-9:g}",
+        first_edge=f"{FIRST_STEP + STEP + 0.5e-6:g}", step=f"{STEP:g}",
+        trim_pins=trim_pins(code), taps=bench.TAPS,
+        adc_load=bench.ROOT / "benches/adc_load.inc")
+    return head + ".temp 25\n" + sources + CONTROL.format(saved=SAVED, stop=f"{stop:g}", name=name)
+
+
+def waveforms(folder, name):
+    time, vectors = measure.read_wrdata(folder / f"{name}.txt", 7)
+    return time, dict(zip(("vref", "c1", "e1", "c2", "e2", "hc", "vssh"), vectors))
+
+
+def step_average(time, value, step):
+    end = FIRST_STEP + (step + 1) * STEP
+    return measure.period_average(time, value, end, PERIOD, READ_PERIODS)
+
+
+def largest_vce(wave):
+    return max(max(wave["c1"] - wave["e1"]), max(wave["c2"] - wave["e2"]),
+               max(wave["hc"] - wave["vssh"]))
+
+
+def main():
+    header, netlist, folder = bench.signoff_files()
+    subprocess.run(["make", "-s", "rtl"], cwd=bench.ROOT, check=True)
+    cosim = folder / "trimseq_cosim.inc"
+    cosim.write_text((bench.ROOT / "benches/trimseq_cosim.inc").read_text().replace("@ROOT@", str(bench.ROOT)))
+    copy = folder / "heated_netlist.spice"
+    copy.write_text(bench.heated_netlist(netlist.read_text()))
+    head = bench.deck_head("testmode", header, copy) + f".include {cosim}\n"
+
+    # sequence without heating, which also gives the heater power
+    bench.run(transient_deck(head, "unheated", True, 0, SEQUENCE_END), folder, "unheated")
+    time, wave = waveforms(folder, "unheated")
+    v_off = [step_average(time, wave["vref"], step) for step in range(16)]
+    power_w = (wave["hc"] - wave["vssh"]) * wave["vssh"]
+    power_mw = 1e3 * sum(step_average(time, power_w, step) for step in range(16, 32)) / 16
+    vce = largest_vce(wave)
+
+    # sequence with the pair and R1/R2 raised by the heater's rise
+    rise = bench.THERMAL_RESISTANCE_K_PER_MW * power_mw
+    bench.run(transient_deck(head.replace(".param core_rise=0", f".param core_rise={rise:.6g}"),
+                             "heated", True, 0, SEQUENCE_END), folder, "heated")
+    time, wave = waveforms(folder, "heated")
+    v_on = [step_average(time, wave["vref"], step) for step in range(16, 32)]
+    vce = max(vce, largest_vce(wave))
+
+    try:
+        result = choose_code(v_off, v_on)
+    except ImplausibleReadings as error:
+        raise BenchError(f"the procedure refused the readings: {error}") from None
+    code = result.code
+
+    # normal mode at the chosen code
+    bench.run(transient_deck(head, "normal", False, code, NORMAL_END), folder, "normal")
+    time, wave = waveforms(folder, "normal")
+    vref = measure.period_average(time, wave["vref"], NORMAL_END, PERIOD, 20)
+    vce = max(vce, largest_vce(wave))
+
+    # DC sweep of every code for the best one
+    bench.run(bench.sweep_deck(bench.deck_head("testmode sweep", header, copy),
+                               bench.DC_ENVIRONMENT), folder, "sweep")
+    temperatures, table = bench.read_sweeps(folder)
+    best, _ = measure.best_code(temperatures, table)
+    room = temperatures.index(25.0)
+    gap = max(abs(v_off[k] - table[k][room]) for k in range(16))
+
+    bench.print_figures({
+        "code": code,
+        "best_code": best,
+        "code_error": abs(code - best),
+        "vref_v": vref,
+        "heater_mw": power_mw,
+        "vce_max_v": vce,
+        "dc_gap_uv": 1e6 * gap,
+        "outside": int(result.outside),
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, subprocess.CalledProcessError) as error:
+        sys.exit(f"testmode: {error}")
