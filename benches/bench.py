@@ -25,15 +25,20 @@ TAPS = " ".join(f"a{code}" for code in range(1, CODES))
 
 
 # static code through the buffers, 1 Ohm supplies and the sampling load's average
-DC_ENVIRONMENT = f"""
-.param code=0 heat=0
-.include {ROOT / 'benches/supplies.inc'}
-.include {ROOT / 'benches/static_code.inc'}
-.include {ROOT / 'benches/nodeset.inc'}
-Xip vdd vss vssh vddd vref {TAPS} ah syltrimref
+DC_ENVIRONMENT = """
+.param code={code} heat={heat}
+.include {root}/benches/supplies.inc
+.include {root}/benches/static_code.inc
+.include {root}/benches/{hints}
+Xip vdd vss vssh vddd vref {taps} ah syltrimref
 RADC vref 0 500k
 XCADC vref 0 cap_cmim w=36.5u l=36.5u
 """
+
+
+def dc_environment(code=0, heat=0):
+    hints = "nodeset_heat.inc" if heat else "nodeset.inc"
+    return DC_ENVIRONMENT.format(code=code, heat=heat, root=ROOT, hints=hints, taps=TAPS)
 
 
 class BenchError(RuntimeError):
@@ -91,7 +96,10 @@ def deck_head(title, header, netlist_copy):
 
 
 def run(deck_text, folder, name):
-    """Runs one deck in folder; returns its log, raising on any ngspice error."""
+    """Runs one deck in folder; returns its log, raising on any ngspice error.
+
+    An operating point that ngspice could only reach by its transient fallback is an error
+    too, because that fallback can stop short of equilibrium and still report success."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
@@ -101,7 +109,7 @@ def run(deck_text, folder, name):
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()
-              or "timestep too small" in line.lower()]
+              or "timestep too small" in line.lower() or "transient op started" in line.lower()]
     if status != 0 or errors:
         raise BenchError(f"ngspice failed on {deck} (exit {status}): {errors[:3]}; see {log}")
     return text
@@ -127,13 +135,29 @@ def series(values, name, count=CODES):
     return [values[f"{name}{code}"] for code in range(count)]
 
 
-def sweep_deck(head, environment):
+def set_code(code, heat=0):
+    """Control lines that move the static code and heater pins without a reset.
+
+    alter keeps the last solution as the next starting point, where alterparam and reset
+    would send every operating point back to the hints and cost a gmin stepping each."""
+    lines = []
+    for tap in range(1, CODES):
+        on = tap == code
+        lines.append(f"alter rah{tap} resistance={'1k' if on else '1T'}")
+        lines.append(f"alter ral{tap} resistance={'1T' if on else '1k'}")
+    lines.append(f"alter rhh resistance={'1k' if heat else '1T'}")
+    lines.append(f"alter rhl resistance={'1T' if heat else '1k'}")
+    return lines
+
+
+def sweep_deck(head):
     """All codes, heater off, -20 to 85 C in 5 K steps, each sweep from 25 C outward."""
-    lines = [head, environment, ".control", "let index = 0", "while index < 16",
-             "  alterparam code = $&index", "  reset",
-             "  dc temp 25 85 5", "  wrdata sweep_up_{$&index}.txt v(vref)",
-             "  dc temp 25 -20 -5", "  wrdata sweep_down_{$&index}.txt v(vref)",
-             "  let index = index + 1", "end", ".endc", ".end", ""]
+    lines = [head, dc_environment(), ".control", "op"]
+    for code in range(CODES):
+        lines += set_code(code)
+        lines += ["op", "dc temp 25 85 5", f"wrdata sweep_up_{code}.txt v(vref)",
+                  "dc temp 25 -20 -5", f"wrdata sweep_down_{code}.txt v(vref)"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 

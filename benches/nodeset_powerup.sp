@@ -1,4 +1,4 @@
-* syltrimref power-up at code 7, source of the operating-point hints
+* syltrimref power-up at code 7, source of the operating-point hints (heat is set by the caller)
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../ip/core.spice
 .include ../ip/load.spice
@@ -22,7 +22,7 @@ RSSH vssh 0 1
 Xip vdd vss vssh vddd vref a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 ah syltrimref
 RADC vref 0 500k
 XCADC vref 0 cap_cmim w=36.5u l=36.5u
-.options method=gear reltol=1e-4 rshunt=1e14
+.options method=gear reltol=1e-4 rshunt=1e14 itl1=1000
 
 .control
 tran 0.1u 300u 299u uic

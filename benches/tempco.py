@@ -7,37 +7,25 @@ import bench
 from bench import BenchError, measure
 from syltrimref.procedure import ImplausibleReadings, choose_code
 
-# each code at 25 C: heater off, heater on unheated, heater on heated
-TRIM_CONTROL = """
-.control
-let index = 0
-while index < 16
-  alterparam code = $&index
-  alterparam heat = 0
-  alterparam core_rise = 0
-  reset
-  dc temp 25 25 1
-  let reading = v(vref)
-  echo "off_v$&index = $&reading"
 
-  alterparam heat = 1
-  reset
-  dc temp 25 25 1
-  let reading = v(vref)
-  let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)
-  echo "cold_v$&index = $&reading"
-  echo "power_mw$&index = $&power"
-  let rise = THERMAL*power
-  alterparam core_rise = $&rise
-  reset
-  dc temp 25 25 1
-  let reading = v(vref)
-  echo "on_v$&index = $&reading"
-  let index = index + 1
-end
-.endc
-.end
-"""
+def reading_lines(name, code):
+    return ["op", "let reading = v(vref)", f'echo "{name}_v{code} = $&reading"',
+            "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "{name}_mw{code} = $&power"']
+
+
+def trim_deck(head, heat, name, rise=0.0):
+    """Every code at 25 C, stepped from code 7 outward with the heater held in one state.
+
+    Each operating point starts from the last, and the hints serve the first of each run,
+    because a jump of the heater or of several codes at once can leave Newton stranded."""
+    lines = [head.replace(".param core_rise=0", f".param core_rise={rise:.6g}"),
+             bench.dc_environment(code=7, heat=heat), ".temp 25", ".control"]
+    for run in (range(7, bench.CODES), range(6, -1, -1)):
+        lines += ["reset" if run.start == 6 else "op"]
+        for code in run:
+            lines += bench.set_code(code, heat) + reading_lines(name, code)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def main():
@@ -46,15 +34,20 @@ def main():
     copy.write_text(bench.heated_netlist(netlist.read_text()))
     head = bench.deck_head("tempco", header, copy)
 
-    control = TRIM_CONTROL.replace("THERMAL", f"{bench.THERMAL_RESISTANCE_K_PER_MW:g}")
-    log = bench.run(head + bench.DC_ENVIRONMENT + control, folder, "trim")
-    values = bench.readings(log, "")
+    # heater on without heating gives the power and the electrical coupling
+    values = bench.readings(bench.run(trim_deck(head, 0, "off"), folder, "off"), "")
     v_off = bench.series(values, "off_v")
+    values = bench.readings(bench.run(trim_deck(head, 1, "cold"), folder, "cold"), "")
     v_cold = bench.series(values, "cold_v")
-    v_on = bench.series(values, "on_v")
-    power = bench.series(values, "power_mw")
+    power = bench.series(values, "cold_mw")
 
-    bench.run(bench.sweep_deck(head, bench.DC_ENVIRONMENT), folder, "sweep")
+    # one static rise for the pair and R1/R2, from the mean power over the codes
+    power_mw = sum(power) / len(power)
+    rise = bench.THERMAL_RESISTANCE_K_PER_MW * power_mw
+    values = bench.readings(bench.run(trim_deck(head, 1, "on", rise), folder, "heated"), "")
+    v_on = bench.series(values, "on_v")
+
+    bench.run(bench.sweep_deck(head), folder, "sweep")
     temperatures, table = bench.read_sweeps(folder)
 
     try:
@@ -71,7 +64,7 @@ def main():
         "code_error": abs(code - best),
         "tempco_best_ppm": best_tempco,
         "vref_v": v_off[code],
-        "heater_mw": power[code],
+        "heater_mw": power_mw,
         "coupling_uv": 1e6 * max(abs(cold - off) for cold, off in zip(v_cold, v_off)),
         "outside": int(result.outside),
     })

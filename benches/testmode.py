@@ -125,8 +125,7 @@ def main():
     vce = max(vce, largest_vce(wave))
 
     # DC sweep of every code for the best one
-    bench.run(bench.sweep_deck(bench.deck_head("testmode sweep", header, copy),
-                               bench.DC_ENVIRONMENT), folder, "sweep")
+    bench.run(bench.sweep_deck(bench.deck_head("testmode sweep", header, copy)), folder, "sweep")
     temperatures, table = bench.read_sweeps(folder)
     best, _ = measure.best_code(temperatures, table)
     room = temperatures.index(25.0)

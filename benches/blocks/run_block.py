@@ -68,6 +68,8 @@ def main():
     parser.add_argument("--temp", type=float, default=25.0)
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "blocks",
                         help="folder that receives the run folder")
+    parser.add_argument("--param", action="append", default=[],
+                        help="NAME=VALUE, a .param placed after the deck's own")
     args = parser.parse_args()
 
     deck = args.deck.resolve()
@@ -80,6 +82,9 @@ def main():
 
     title, *body = deck.read_text().splitlines()
     run_deck = [title] + header_lines(args.corner, args.temp, models) + absolute_includes(body, deck.parent)
+    if args.param:
+        end = max(index for index, line in enumerate(run_deck) if line.strip().lower() == ".end")
+        run_deck[end:end] = [f".param {setting}" for setting in args.param]
     (run_dir / "run.sp").write_text("\n".join(run_deck) + "\n")
 
     with open(run_dir / "ngspice.log", "w") as log:

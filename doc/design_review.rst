@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases was read against it
+later. Each finding below names the case that fails, how serious it is, what was done, and the
+test or run that covers it. Where the covering part is not built yet, the row says what it waits
+for, and the same item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A plain Miller output stage caps PSRR near 45 dB at tt, 1 kHz, because the output gate
+       follows VREF above the dominant pole.
+     - serious
+     - Indirect compensation: Cc runs from VREF into the source of the output-side PMOS cascode.
+     - ``psrr`` row at every corner, ``loop`` row on the same amplifier.
+   * - A single voltage injection between the amplifier and VREF puts C_VREF on the injected side
+       and hides the output pole.
+     - serious
+     - The ``loop`` bench uses Tian's two-injection method at the amplifier output, with C_VREF,
+       the sampling load and every VREF load on the far side of the break.
+     - ``loop`` bench. The cross-check against a break at an input-pair gate is not run yet
+       (pending).
+   * - A ripple filter on VB puts a pole inside the loop.
+     - serious
+     - No capacitor on VB.
+     - ``testmode`` prints ``dc_gap_uv``, its transient reading against DC at the same code;
+       ``phase_margin`` row.
+   * - The heater warms Q2 more than Q1, by the curvature of its field, which moves the code by
+       several steps. CI cannot see it, because every unit gets the same dtemp.
+     - serious
+     - Placement rule for the drawn core (Q1 spread to match Q2's second moment, heaters on all
+       four sides, R1 and R2 interdigitated).
+     - Waits for the drawn core and its 1/r tempco run (pending).
+   * - The procedure returns a code from the readings of a broken part (a slipped step at step
+       16, or a dead heater).
+     - serious
+     - ``choose_code`` checks both ladders, a strictly falling d and the span of d, and raises
+       otherwise.
+     - ``tests/test_procedure.py`` (slipped step, dead heater, missing and garbled readings).
+   * - Start-up slews slowly with a low-bandwidth Miller loop and lands near 50 us at slow_cold.
+     - moderate
+     - The faster loop of the first finding.
+     - ``startup`` row at every corner.
+   * - VREF runs at code 0 while VDDD is late, about 4 % high.
+     - moderate
+     - Code 0 stays the defined power-up state. The startup bench runs a second case with VDDD
+       100 us late.
+     - ``startup`` bench, figure ``late_error_pct`` (VREF within 1 % 50 us after VDDD starts to
+       rise), a project row.
+   * - Two sequence passes of 50 us steps with a 1 MHz load outgrow the CI budget.
+     - moderate
+     - 20 us steps.
+     - ``testmode`` bench time at typical, in the README's results.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The start-up row passes on a dead reference, because a VREF stuck near the injector's
+       release level gives the same average at 50 us and at 200 us.
+     - serious
+     - The injector is released by the bias current itself (a copy of the bias diode), not by a
+       VREF level, so it keeps injecting until the amplifier is biased. The bench compares both
+       averages with the live DC value of VREF at the same code, corner and temperature.
+     - ``startup`` figures ``error_pct`` (the row, against the live DC value) and
+       ``final_error_pct`` (a project row).
+   * - The planned Q1 placement misses the 10 mK heating match about tenfold.
+     - serious
+     - Not fixed yet. The 1/r map must be run before the array is fixed, and unit, dummy and
+       heater positions chosen until Q1 and Q2 differ by less than 10 mK.
+     - Waits for the drawn core (pending).
+   * - Start-up misses 1 % when VDDD comes from a regulator referenced to VREF.
+     - moderate
+     - Accepted as stated: VDDD must come from a source independent of VREF and be valid by the
+       end of the VDD ramp. The datasheet will say so and drop the regulator case.
+     - ``startup`` figure ``late_error_pct`` shows the cost of a late VDDD. Datasheet pending.
+   * - Returning Cc to the PMOS cascode source does not help PSRR by itself, because that node
+       moves with VDD.
+     - serious
+     - A capacitor equal to Cc from the diode-side cascode source to VSS, so the mirror carries
+       the same ripple current on both sides. Its own pole then made the loop oscillate near
+       2 MHz, so the input pair was degenerated and Cc and its twin reduced to 4 pF (see the
+       design notes).
+     - ``psrr`` and ``phase_margin`` rows, and the loop bench's ``gm_db`` figure.
