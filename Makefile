@@ -1,15 +1,39 @@
 IVERILOG ?= iverilog
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
 BUILD    ?= build
+CONFIG   := signoff/syltrimref.toml
 
 RTL_SOURCES := rtl/trimseq.sv
 
-.PHONY: rtl clean
+.PHONY: rtl setup typical test nodeset clean
 
 rtl: $(BUILD)/rtl/trimseq.vvp
 
 $(BUILD)/rtl/trimseq.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s trimseq -o $@ $(RTL_SOURCES)
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# test mode, the procedure's code, VREF and tempco at the typical corner
+typical: setup rtl
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt
+	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0
+
+# unit tests, then every configuration in signoff/ as a whole
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# operating-point hints, after any change to the netlists
+nodeset:
+	$(PYTHON) benches/make_nodeset.py
 
 clean:
 	rm -rf $(BUILD)

@@ -36,9 +36,10 @@ XCADC vref 0 cap_cmim w=36.5u l=36.5u
 """
 
 
-def dc_environment(code=0, heat=0):
+def dc_environment(code=0, heat=0, ip="syltrimref"):
     hints = "nodeset_heat.inc" if heat else "nodeset.inc"
-    return DC_ENVIRONMENT.format(code=code, heat=heat, root=ROOT, hints=hints, taps=TAPS)
+    text = DC_ENVIRONMENT.format(code=code, heat=heat, root=ROOT, hints=hints, taps=TAPS)
+    return text.replace(" ah syltrimref\n", f" ah {ip}\n")
 
 
 class BenchError(RuntimeError):
@@ -95,24 +96,39 @@ def deck_head(title, header, netlist_copy):
     ])
 
 
-def run(deck_text, folder, name):
-    """Runs one deck in folder; returns its log, raising on any ngspice error.
+def run_all(decks, folder):
+    """Runs several decks at once, one ngspice thread each; returns their logs by name."""
+    started = {}
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+        stream = open(folder / f"{name}.log", "w")
+        started[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                          stdout=stream, stderr=subprocess.STDOUT), stream)
+    logs = {}
+    for name, (process, stream) in started.items():
+        status = process.wait()
+        stream.close()
+        logs[name] = checked_log(folder, name, status)
+    return logs
 
-    An operating point that ngspice could only reach by its transient fallback is an error
-    too, because that fallback can stop short of equilibrium and still report success."""
-    deck = folder / f"{name}.sp"
+
+def checked_log(folder, name, status):
     log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    with open(log, "w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=stream, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()
               or "timestep too small" in line.lower() or "transient op started" in line.lower()]
     if status != 0 or errors:
-        raise BenchError(f"ngspice failed on {deck} (exit {status}): {errors[:3]}; see {log}")
+        raise BenchError(f"ngspice failed on {folder / name}.sp (exit {status}): {errors[:3]}; see {log}")
     return text
+
+
+def run(deck_text, folder, name):
+    """Runs one deck in folder; returns its log, raising on any ngspice error.
+
+    An operating point that ngspice could only reach by its transient fallback is an error
+    too, because that fallback can stop short of equilibrium and still report success."""
+    return run_all({name: deck_text}, folder)[name]
 
 
 def readings(log_text, prefix):
@@ -150,6 +166,15 @@ def set_code(code, heat=0):
     return lines
 
 
+def walk(start, end, heat=0):
+    """Control lines that step the code one at a time from start to end, solving at each."""
+    step = 1 if end > start else -1
+    lines = []
+    for code in range(start + step, end + step, step):
+        lines += set_code(code, heat) + ["op"]
+    return lines
+
+
 def sweep_deck(head):
     """All codes, heater off, -20 to 85 C in 5 K steps, each sweep from 25 C outward."""
     lines = [head, dc_environment(), ".control", "op"]
@@ -157,6 +182,26 @@ def sweep_deck(head):
         lines += set_code(code)
         lines += ["op", "dc temp 25 85 5", f"wrdata sweep_up_{code}.txt v(vref)",
                   "dc temp 25 -20 -5", f"wrdata sweep_down_{code}.txt v(vref)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reading_lines(name, code):
+    return ["op", "let reading = v(vref)", f'echo "{name}_v{code} = $&reading"',
+            "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "{name}_mw{code} = $&power"']
+
+
+def trim_deck(head, heat, name, rise=0.0):
+    """Every code at 25 C, stepped from code 7 outward with the heater held in one state.
+
+    Each operating point starts from the last, and the hints serve the first of each run,
+    because a jump of the heater or of several codes at once can leave Newton stranded."""
+    lines = [head.replace(".param core_rise=0", f".param core_rise={rise:.6g}"),
+             dc_environment(code=7, heat=heat), ".temp 25", ".control"]
+    for run in (range(7, CODES), range(6, -1, -1)):
+        lines += ["reset" if run.start == 6 else "op"]
+        for code in run:
+            lines += set_code(code, heat) + reading_lines(name, code)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -37,7 +37,9 @@ alterparam vddd_delay = 100u
 reset
 tran 20n 200u uic
 meas tran vlate avg v(vref) from=149u to=150u
+meas tran vbefore avg v(vref) from=89u to=90u
 let late_error_pct = 100*abs(vlate-$live)/$live
 echo "late_error_pct = $&late_error_pct"
+echo "before_vddd_v = $&vbefore"
 .endc
 .end

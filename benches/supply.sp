@@ -15,7 +15,6 @@ Xip vdd vss vssh vddd vref a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 ah
 .options method=gear
 
 .control
-* a transient, because a failed operating point would leave a latch undefined
 tran 20n 120u uic
 meas tran idd avg i(VDDS) from=100u to=120u
 meas tran iddd avg i(VDDDS) from=100u to=120u

@@ -8,26 +8,6 @@ from bench import BenchError, measure
 from syltrimref.procedure import ImplausibleReadings, choose_code
 
 
-def reading_lines(name, code):
-    return ["op", "let reading = v(vref)", f'echo "{name}_v{code} = $&reading"',
-            "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "{name}_mw{code} = $&power"']
-
-
-def trim_deck(head, heat, name, rise=0.0):
-    """Every code at 25 C, stepped from code 7 outward with the heater held in one state.
-
-    Each operating point starts from the last, and the hints serve the first of each run,
-    because a jump of the heater or of several codes at once can leave Newton stranded."""
-    lines = [head.replace(".param core_rise=0", f".param core_rise={rise:.6g}"),
-             bench.dc_environment(code=7, heat=heat), ".temp 25", ".control"]
-    for run in (range(7, bench.CODES), range(6, -1, -1)):
-        lines += ["reset" if run.start == 6 else "op"]
-        for code in run:
-            lines += bench.set_code(code, heat) + reading_lines(name, code)
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def main():
     header, netlist, folder = bench.signoff_files()
     copy = folder / "heated_netlist.spice"
@@ -35,16 +15,16 @@ def main():
     head = bench.deck_head("tempco", header, copy)
 
     # heater on without heating gives the power and the electrical coupling
-    values = bench.readings(bench.run(trim_deck(head, 0, "off"), folder, "off"), "")
+    values = bench.readings(bench.run(bench.trim_deck(head, 0, "off"), folder, "off"), "")
     v_off = bench.series(values, "off_v")
-    values = bench.readings(bench.run(trim_deck(head, 1, "cold"), folder, "cold"), "")
+    values = bench.readings(bench.run(bench.trim_deck(head, 1, "cold"), folder, "cold"), "")
     v_cold = bench.series(values, "cold_v")
     power = bench.series(values, "cold_mw")
 
     # one static rise for the pair and R1/R2, from the mean power over the codes
     power_mw = sum(power) / len(power)
     rise = bench.THERMAL_RESISTANCE_K_PER_MW * power_mw
-    values = bench.readings(bench.run(trim_deck(head, 1, "on", rise), folder, "heated"), "")
+    values = bench.readings(bench.run(bench.trim_deck(head, 1, "on", rise), folder, "heated"), "")
     v_on = bench.series(values, "on_v")
 
     bench.run(bench.sweep_deck(head), folder, "sweep")

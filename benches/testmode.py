@@ -96,18 +96,24 @@ def main():
     copy.write_text(bench.heated_netlist(netlist.read_text()))
     head = bench.deck_head("testmode", header, copy) + f".include {cosim}\n"
 
-    # sequence without heating, which also gives the heater power
-    bench.run(transient_deck(head, "unheated", True, 0, SEQUENCE_END), folder, "unheated")
+    # heater power at 25 C with the heater on and no heating, every code
+    values = bench.readings(bench.run(bench.trim_deck(head, 1, "cold"), folder, "power"), "")
+    power_mw = sum(bench.series(values, "cold_mw")) / bench.CODES
+    rise = bench.THERMAL_RESISTANCE_K_PER_MW * power_mw
+
+    # both sequences, without and with the heater's rise, beside the DC sweep of every code
+    heated_head = head.replace(".param core_rise=0", f".param core_rise={rise:.6g}")
+    bench.run_all({
+        "unheated": transient_deck(head, "unheated", True, 0, SEQUENCE_END),
+        "heated": transient_deck(heated_head, "heated", True, 0, SEQUENCE_END),
+        "sweep": bench.sweep_deck(head),
+    }, folder)
+
     time, wave = waveforms(folder, "unheated")
     v_off = [step_average(time, wave["vref"], step) for step in range(16)]
-    power_w = (wave["hc"] - wave["vssh"]) * wave["vssh"]
-    power_mw = 1e3 * sum(step_average(time, power_w, step) for step in range(16, 32)) / 16
+    sequence_power_w = (wave["hc"] - wave["vssh"]) * wave["vssh"]
+    sequence_power_mw = 1e3 * sum(step_average(time, sequence_power_w, step) for step in range(16, 32)) / 16
     vce = largest_vce(wave)
-
-    # sequence with the pair and R1/R2 raised by the heater's rise
-    rise = bench.THERMAL_RESISTANCE_K_PER_MW * power_mw
-    bench.run(transient_deck(head.replace(".param core_rise=0", f".param core_rise={rise:.6g}"),
-                             "heated", True, 0, SEQUENCE_END), folder, "heated")
     time, wave = waveforms(folder, "heated")
     v_on = [step_average(time, wave["vref"], step) for step in range(16, 32)]
     vce = max(vce, largest_vce(wave))
@@ -124,8 +130,7 @@ def main():
     vref = measure.period_average(time, wave["vref"], NORMAL_END, PERIOD, 20)
     vce = max(vce, largest_vce(wave))
 
-    # DC sweep of every code for the best one
-    bench.run(bench.sweep_deck(bench.deck_head("testmode sweep", header, copy)), folder, "sweep")
+    # best code of the DC sweep
     temperatures, table = bench.read_sweeps(folder)
     best, _ = measure.best_code(temperatures, table)
     room = temperatures.index(25.0)
@@ -136,7 +141,8 @@ def main():
         "best_code": best,
         "code_error": abs(code - best),
         "vref_v": vref,
-        "heater_mw": power_mw,
+        "heater_mw": sequence_power_mw,
+        "heater_dc_mw": power_mw,
         "vce_max_v": vce,
         "dc_gap_uv": 1e6 * gap,
         "outside": int(result.outside),

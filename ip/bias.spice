@@ -1,7 +1,7 @@
 * Divider to VB and VREF-referred bias currents
 .subckt bias VDD VSS VREF VB NB VCG
 
-* divider, 3 over 22 units of 24.7 kOhm (VB = 0.864 VREF)
+* divider, 3 over 23 units of 24.7 kOhm (VB = 0.870 VREF), centres VREF at code 7
 XRA1 VREF A1 VSS rppd w=1u l=96u
 XRA2 A1 A2 VSS rppd w=1u l=96u
 XRA3 A2 VB VSS rppd w=1u l=96u
@@ -23,7 +23,8 @@ XRB15 B14 B15 VSS rppd w=1u l=96u
 XRB16 B15 B16 VSS rppd w=1u l=96u
 XRB17 B16 B17 VSS rppd w=1u l=96u
 XRB18 B17 B18 VSS rppd w=1u l=96u
-XRB19 B18 VSS VSS rppd w=1u l=96u
+XRB19 B18 B19 VSS rppd w=1u l=96u
+XRB20 B19 VSS VSS rppd w=1u l=96u
 
 * reference current, 1 uA from VREF through 25 units into the diode
 XRR1 VREF R1 VSS rppd w=1u l=96u

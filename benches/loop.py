@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""loop bench: loop gain by Tian's two-injection method at the amplifier output, codes 0 and 15."""
+
+import sys
+
+import bench
+from bench import BenchError
+
+START = 7
+
+# Tian's formula from the voltage-injection run (vv, iv) and the current-injection run (vi2, ii2)
+ANALYSIS = """
+alter v.xip.xbgr.vi acmag=1
+alter i.xip.xbgr.ii acmag=0
+ac dec 20 10 100meg
+let vv = v(xip.xbgr.ao)
+let iv = i(v.xip.xbgr.vi)
+set voltage_run = $curplot
+alter v.xip.xbgr.vi acmag=0
+alter i.xip.xbgr.ii acmag=1
+ac dec 20 10 100meg
+let vi2 = v(xip.xbgr.ao)
+let ii2 = i(v.xip.xbgr.vi)
+let vv = {$voltage_run}.vv
+let iv = {$voltage_run}.iv
+let loopgain = -1/(1-1/(2*(iv*vi2-vv*ii2)+vv+ii2))
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+meas ac ugf when gain_db=0
+meas ac phase_at_ugf find phase_deg at=ugf
+let margin = 180 + phase_at_ugf
+meas ac f180 when phase_deg=-180
+meas ac gain_at_f180 find gain_db at=f180
+let gain_margin = -gain_at_f180
+meas ac dc_gain find gain_db at=10
+echo "loop_pm_deg{code} = $&margin"
+echo "loop_ugf_hz{code} = $&ugf"
+echo "loop_gm_db{code} = $&gain_margin"
+echo "loop_dc_gain_db{code} = $&dc_gain"
+"""
+
+
+def main():
+    header, netlist, folder = bench.signoff_files()
+    head = bench.deck_head("loop", header, netlist) + f".include {bench.ROOT / 'benches/loop_break.inc'}\n"
+    lines = [head, bench.dc_environment(code=START, ip="syltrimref_loop"), ".control", "op"]
+    position = START
+    for code in (0, 15):
+        lines += bench.walk(position, code)
+        position = code
+        lines += [ANALYSIS.replace("{code}", str(code))]
+    lines += [".endc", ".end", ""]
+    values = bench.readings(bench.run("\n".join(lines), folder, "loop"), "loop_")
+    for code in (0, 15):
+        bench.print_figures({name: values[f"{name}{code}"]
+                             for name in ("pm_deg", "ugf_hz", "gm_db", "dc_gain_db")})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError) as error:
+        sys.exit(f"loop: {error}")

@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+"""psrr bench: VDD to VREF at 1 kHz, codes 0 and 15."""
+
+import sys
+
+import bench
+from bench import BenchError
+
+START = 7
+
+
+def main():
+    header, netlist, folder = bench.signoff_files()
+    head = bench.deck_head("psrr", header, netlist)
+    lines = [head, bench.dc_environment(code=START), ".control", "op", "alter vdds acmag=1"]
+    position = START
+    for code in (0, 15):
+        lines += bench.walk(position, code)
+        position = code
+        lines += ["ac dec 10 100 10meg", "let rejection = -db(v(vref))",
+                  "meas ac at_1k find rejection at=1k", f'echo "psrr_db{code} = $&at_1k"',
+                  "meas ac at_100k find rejection at=100k", f'echo "psrr_100k_db{code} = $&at_100k"']
+    lines += [".endc", ".end", ""]
+    values = bench.readings(bench.run("\n".join(lines), folder, "psrr"), "psrr_")
+    # every code's value is printed under the row's name, so each is judged
+    for code in (0, 15):
+        bench.print_figures({"psrr_db": values[f"db{code}"], "psrr_100k_db": values[f"100k_db{code}"]})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError) as error:
+        sys.exit(f"psrr: {error}")
