@@ -6,7 +6,7 @@ CONFIG   := signoff/syltrimref.toml
 
 RTL_SOURCES := rtl/trimseq.sv
 
-.PHONY: rtl setup typical test nodeset clean
+.PHONY: rtl setup typical test clean
 
 rtl: $(BUILD)/rtl/trimseq.vvp
 
@@ -30,10 +30,6 @@ test: setup rtl
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
-
-# operating-point hints, after any change to the netlists
-nodeset:
-	$(PYTHON) benches/make_nodeset.py
 
 clean:
 	rm -rf $(BUILD)

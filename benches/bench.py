@@ -20,7 +20,7 @@ THERMAL_RESISTANCE_K_PER_MW = 10.0
 HEATED_BJT = re.compile(r"^(XQ[12]_\d+ .*npn13G2.*)$", re.IGNORECASE)
 HEATED_RESISTOR = re.compile(r"^(XR(?:1_|2_|S)\d+ .*rppd.*)$", re.IGNORECASE)
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 TAPS = " ".join(f"a{code}" for code in range(1, CODES))
 
 
@@ -29,17 +29,56 @@ DC_ENVIRONMENT = """
 .param code={code} heat={heat}
 .include {root}/benches/supplies.inc
 .include {root}/benches/static_code.inc
-.include {root}/benches/{hints}
-Xip vdd vss vssh vddd vref {taps} ah syltrimref
+{hints}
+Xip vdd vss vssh vddd vref {taps} ah {ip}
 RADC vref 0 500k
 XCADC vref 0 cap_cmim w=36.5u l=36.5u
 """
 
+# a start near the live state, so the settling never depends on the start-up circuit
+SETTLE_START = (".ic v(vref)=1.2 v(xip.xbgr.vb)=1.04 v(xip.xbgr.nb)=0.66 "
+                "v(xip.xbgr.c1)=1.19 v(xip.xbgr.c2)=1.19")
+SETTLE_TIME = 100e-6
 
-def dc_environment(code=0, heat=0, ip="syltrimref"):
-    hints = "nodeset_heat.inc" if heat else "nodeset.inc"
-    text = DC_ENVIRONMENT.format(code=code, heat=heat, root=ROOT, hints=hints, taps=TAPS)
-    return text.replace(" ah syltrimref\n", f" ah {ip}\n")
+
+def dc_environment(code=0, heat=0, ip="syltrimref", hints=None):
+    included = f".include {hints}" if hints else ""
+    return DC_ENVIRONMENT.format(code=code, heat=heat, root=ROOT, hints=included, taps=TAPS, ip=ip)
+
+
+def live_hints(head, folder, code=7, heat=0, ip="syltrimref"):
+    """Operating-point hints for this corner, from a transient that settles at the live state.
+
+    Newton does not find the closed loop from zero, so every DC analysis starts from the last
+    point of this run. It starts near the live state with the supplies already up, so a fault
+    in the start-up circuit cannot hand the DC benches a dead state."""
+    name = f"settle_{code}_{heat}"
+    deck = "\n".join([head, dc_environment(code, heat, ip), SETTLE_START, ".options method=gear",
+                       ".control", f"tran 0.1u {SETTLE_TIME:g} {SETTLE_TIME - 1e-6:g} uic",
+                       "set filetype=ascii", f"write {name}.raw", ".endc", ".end", ""])
+    run(deck, folder, name)
+    point = last_point(folder / f"{name}.raw")
+    # every circuit node, the supplies' own included; device-internal nodes are not accepted
+    lines = [f".nodeset {node}={value:.5g}" for node, value in sorted(point.items())
+             if node.startswith("v(") and "#" not in node]
+    if not lines:
+        raise BenchError(f"the settling run {name} left no node voltages")
+    hints = folder / f"{name}.inc"
+    hints.write_text("\n".join(lines) + "\n")
+    return hints
+
+
+def last_point(raw):
+    """Node voltages at the last time point of an ASCII raw file."""
+    try:
+        lines = raw.read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        return dict(zip(names, (float(value) for value in values[-count:])))
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"unreadable raw file {raw}: {error}") from None
 
 
 class BenchError(RuntimeError):
@@ -175,9 +214,10 @@ def walk(start, end, heat=0):
     return lines
 
 
-def sweep_deck(head):
+def sweep_deck(head, hints):
     """All codes, heater off, -20 to 85 C in 5 K steps, each sweep from 25 C outward."""
-    lines = [head, dc_environment(), ".control", "op"]
+    lines = [head, dc_environment(code=7, hints=hints), ".control", "op"]
+    lines += walk(7, 0)
     for code in range(CODES):
         lines += set_code(code)
         lines += ["op", "dc temp 25 85 5", f"wrdata sweep_up_{code}.txt v(vref)",
@@ -191,13 +231,13 @@ def reading_lines(name, code):
             "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "{name}_mw{code} = $&power"']
 
 
-def trim_deck(head, heat, name, rise=0.0):
+def trim_deck(head, heat, name, hints, rise=0.0):
     """Every code at 25 C, stepped from code 7 outward with the heater held in one state.
 
     Each operating point starts from the last, and the hints serve the first of each run,
     because a jump of the heater or of several codes at once can leave Newton stranded."""
     lines = [head.replace(".param core_rise=0", f".param core_rise={rise:.6g}"),
-             dc_environment(code=7, heat=heat), ".temp 25", ".control"]
+             dc_environment(code=7, heat=heat, hints=hints), ".temp 25", ".control"]
     for run in (range(7, CODES), range(6, -1, -1)):
         lines += ["reset" if run.start == 6 else "op"]
         for code in run:

@@ -43,7 +43,8 @@ echo "loop_dc_gain_db{code} = $&dc_gain"
 def main():
     header, netlist, folder = bench.signoff_files()
     head = bench.deck_head("loop", header, netlist) + f".include {bench.ROOT / 'benches/loop_break.inc'}\n"
-    lines = [head, bench.dc_environment(code=START, ip="syltrimref_loop"), ".control", "op"]
+    hints = bench.live_hints(head, folder, code=START, ip="syltrimref_loop")
+    lines = [head, bench.dc_environment(code=START, ip="syltrimref_loop", hints=hints), ".control", "op"]
     position = START
     for code in (0, 15):
         lines += bench.walk(position, code)

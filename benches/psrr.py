@@ -12,7 +12,8 @@ START = 7
 def main():
     header, netlist, folder = bench.signoff_files()
     head = bench.deck_head("psrr", header, netlist)
-    lines = [head, bench.dc_environment(code=START), ".control", "op", "alter vdds acmag=1"]
+    hints = bench.live_hints(head, folder, code=START)
+    lines = [head, bench.dc_environment(code=START, hints=hints), ".control", "op", "alter vdds acmag=1"]
     position = START
     for code in (0, 15):
         lines += bench.walk(position, code)

@@ -44,7 +44,7 @@ Xip vdd vss vssh vddd vref {taps} ah syltrimref
 CONTROL = """
 .control
 save {saved}
-tran 20n {stop} uic
+tran 20n {stop_run} uic
 wrdata {name}.txt {saved}
 .endc
 .end
@@ -69,7 +69,7 @@ def transient_deck(head, name, test, code, stop):
         first_edge=f"{FIRST_STEP + STEP + 0.5e-6:g}", step=f"{STEP:g}",
         trim_pins=trim_pins(code), taps=bench.TAPS,
         adc_load=bench.ROOT / "benches/adc_load.inc")
-    return head + ".temp 25\n" + sources + CONTROL.format(saved=SAVED, stop=f"{stop:g}", name=name)
+    return head + ".temp 25\n" + sources + CONTROL.format(saved=SAVED, stop_run=f"{stop + 1e-6:g}", name=name)
 
 
 def waveforms(folder, name):
@@ -97,7 +97,9 @@ def main():
     head = bench.deck_head("testmode", header, copy) + f".include {cosim}\n"
 
     # heater power at 25 C with the heater on and no heating, every code
-    values = bench.readings(bench.run(bench.trim_deck(head, 1, "cold"), folder, "power"), "")
+    hints_off = bench.live_hints(head, folder, heat=0)
+    hints_on = bench.live_hints(head, folder, heat=1)
+    values = bench.readings(bench.run(bench.trim_deck(head, 1, "cold", hints_on), folder, "power"), "")
     power_mw = sum(bench.series(values, "cold_mw")) / bench.CODES
     rise = bench.THERMAL_RESISTANCE_K_PER_MW * power_mw
 
@@ -106,7 +108,7 @@ def main():
     bench.run_all({
         "unheated": transient_deck(head, "unheated", True, 0, SEQUENCE_END),
         "heated": transient_deck(heated_head, "heated", True, 0, SEQUENCE_END),
-        "sweep": bench.sweep_deck(head),
+        "sweep": bench.sweep_deck(head, hints_off),
     }, folder)
 
     time, wave = waveforms(folder, "unheated")

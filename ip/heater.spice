@@ -1,6 +1,6 @@
 * syltrimref heater driver
 
-.subckt heater VDD VSS VREF HEAT HC
+.subckt heater VDD VSS VSSH VREF HEAT HC
 
 * enable, inverted onto VDD
 * 1u/0.5u: sinks the weak pull-up with a wide margin
@@ -42,7 +42,8 @@ XMPR fb gate VDD VDD sg13_hv_pmos w=8u l=1u
 * about 26.7k for 45 uA, 1/40 of the heater current
 * The typical power is set to 1.475 mW rather than 1.5 mW, because the fast rppd corner
 * raises the power by 10.4 % and the slow one lowers it by 8.3 %.
-XRR fb VSS VSS rppd w=2u l=206u
+* returned to VSSH, so its 45 uA leaves the core's ground when the heater turns on
+XRR fb VSSH VSS rppd w=2u l=206u
 
 * heater source
 * 40 fingers of the 8u/1u unit, 1.80 mA at typical

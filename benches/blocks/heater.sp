@@ -15,7 +15,7 @@ Vheat heat_source 0 dc 0 pulse(0 {vddd} 5u 2n 2n 10u 40u)
 Rheat heat_source heat 1k
 
 * driver and heaters
-Xdriver vdd 0 vref heat drive heater
+Xdriver vdd 0 0 vref heat drive heater
 Vsense drive hc 0
 Xh1 hc hc 0 0 npn13G2 Nx=1
 Xh2 hc hc 0 0 npn13G2 Nx=1
