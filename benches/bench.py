@@ -1,5 +1,6 @@
 """Shared pieces of the command benches: decks, heating, ngspice runs and readings."""
 
+import math
 import os
 import re
 import subprocess
@@ -177,9 +178,12 @@ def readings(log_text, prefix):
         match = FIGURE.match(line.strip())
         if match and match.group(1).startswith(prefix):
             try:
-                values[match.group(1)[len(prefix):]] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
-                raise BenchError(f"unreadable value in '{line.strip()}'") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise BenchError(f"unreadable value in '{line.strip()}'")
+            values[match.group(1)[len(prefix):]] = value
     return values
 
 
@@ -227,8 +231,8 @@ def sweep_deck(head, hints):
 
 
 def reading_lines(name, code):
-    return ["op", "let reading = v(vref)", f'echo "{name}_v{code} = $&reading"',
-            "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "{name}_mw{code} = $&power"']
+    return ["op", "let reading = v(vref)", f'echo "trim_{name}_v{code} = $&reading"',
+            "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "trim_{name}_mw{code} = $&power"']
 
 
 def trim_deck(head, heat, name, hints, rise=0.0):

@@ -21,7 +21,7 @@ RSSH vssh 0 1
 Xip vdd vss vssh vddd vref {taps} ah syltrimref
 .options method=gear
 .control
-tran 20n 200u uic
+tran 200n 200u uic
 meas tran at_50us avg v(vref) from={end_50:g} to={end_50_stop:g}
 meas tran final avg v(vref) from=190u to=200u
 meas tran before_vddd avg v(vref) from=89u to=90u

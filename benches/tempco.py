@@ -17,16 +17,16 @@ def main():
     hints_on = bench.live_hints(head, folder, heat=1)
 
     # heater on without heating gives the power and the electrical coupling
-    values = bench.readings(bench.run(bench.trim_deck(head, 0, "off", hints_off), folder, "off"), "")
+    values = bench.readings(bench.run(bench.trim_deck(head, 0, "off", hints_off), folder, "off"), "trim_")
     v_off = bench.series(values, "off_v")
-    values = bench.readings(bench.run(bench.trim_deck(head, 1, "cold", hints_on), folder, "cold"), "")
+    values = bench.readings(bench.run(bench.trim_deck(head, 1, "cold", hints_on), folder, "cold"), "trim_")
     v_cold = bench.series(values, "cold_v")
     power = bench.series(values, "cold_mw")
 
     # one static rise for the pair and R1/R2, from the mean power over the codes
     power_mw = sum(power) / len(power)
     rise = bench.THERMAL_RESISTANCE_K_PER_MW * power_mw
-    values = bench.readings(bench.run(bench.trim_deck(head, 1, "on", hints_on, rise), folder, "heated"), "")
+    values = bench.readings(bench.run(bench.trim_deck(head, 1, "on", hints_on, rise), folder, "heated"), "trim_")
     v_on = bench.series(values, "on_v")
 
     bench.run(bench.sweep_deck(head, hints_off), folder, "sweep")

@@ -9,12 +9,35 @@ from bench import BenchError, measure
 from syltrimref.procedure import ImplausibleReadings, choose_code
 
 STEP = 20e-6
+FAST_STEP = 1e-6
 FIRST_STEP = 20e-6
 PERIOD = 1e-6
 READ_PERIODS = 5
-STEPS = 32
-SEQUENCE_END = FIRST_STEP + STEPS * STEP
+# each reading ends half a us before the next edge, so it spans whole load periods
+READ_GUARD = 0.5e-6
 NORMAL_END = 120e-6
+
+
+def clock_edges(fast_steps):
+    """Rising TCLK edges after steps 0 to 31; the first fast_steps are passed quickly.
+
+    The heated run passes the unheated half in 1 us steps, because none of its readings are
+    used, and the unheated run stops after its half."""
+    edges = []
+    time = FIRST_STEP
+    for step in range(32):
+        time += FAST_STEP if step < fast_steps else STEP
+        edges.append(time)
+    return edges
+
+
+def clock_source(edges):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.9g} 0", f"{edge + 2e-9:.9g} {{vddd}}",
+                   f"{edge + 102e-9:.9g} {{vddd}}", f"{edge + 104e-9:.9g} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
 
 SAVED = ("v(vref) v(xip.xbgr.c1) v(xip.xbgr.xcore.e) v(xip.xbgr.c2) v(xip.xbgr.xcore.e2) "
          "v(xip.xbgr.hc) v(vssh)")
@@ -32,7 +55,7 @@ VRSTN rstn_s 0 pwl(0 0 15u 0 15.002u {{vddd}})
 RRSTN rstn_s rstn 1k
 VTEST test_s 0 pwl(0 0 {test_rise} 0 {test_rise_end} {{vddd}})
 RTEST test_s test 1k
-VTCLK tclk_s 0 pulse(0 {{vddd}} {first_edge} 2n 2n 100n {step})
+VTCLK tclk_s 0 {clock}
 RTCLK tclk_s tclk 1k
 {trim_pins}
 Xseq tclk rstn test trim0 trim1 trim2 trim3 vddd vss {taps} ah trimseq_cosim
@@ -60,13 +83,11 @@ def trim_pins(code):
     return "\n".join(lines)
 
 
-def transient_deck(head, name, test, code, stop):
-    # TEST rises with step 0 at FIRST_STEP; TCLK edges fall half a us after each step's
-    # reading window, so every reading spans whole load periods
+def transient_deck(head, name, test, code, stop, edges=()):
     test_rise = FIRST_STEP if test else 1.0
     sources = SOURCES.format(
         test_rise=f"{test_rise:g}", test_rise_end=f"{test_rise + 2e-9:g}",
-        first_edge=f"{FIRST_STEP + STEP + 0.5e-6:g}", step=f"{STEP:g}",
+        clock=clock_source(edges) if edges else "0",
         trim_pins=trim_pins(code), taps=bench.TAPS,
         adc_load=bench.ROOT / "benches/adc_load.inc")
     return head + ".temp 25\n" + sources + CONTROL.format(saved=SAVED, stop_run=f"{stop + 1e-6:g}", name=name)
@@ -77,9 +98,8 @@ def waveforms(folder, name):
     return time, dict(zip(("vref", "c1", "e1", "c2", "e2", "hc", "vssh"), vectors))
 
 
-def step_average(time, value, step):
-    end = FIRST_STEP + (step + 1) * STEP
-    return measure.period_average(time, value, end, PERIOD, READ_PERIODS)
+def step_reading(time, value, edges, step):
+    return measure.period_average(time, value, edges[step] - READ_GUARD, PERIOD, READ_PERIODS)
 
 
 def largest_vce(wave):
@@ -99,25 +119,28 @@ def main():
     # heater power at 25 C with the heater on and no heating, every code
     hints_off = bench.live_hints(head, folder, heat=0)
     hints_on = bench.live_hints(head, folder, heat=1)
-    values = bench.readings(bench.run(bench.trim_deck(head, 1, "cold", hints_on), folder, "power"), "")
+    values = bench.readings(bench.run(bench.trim_deck(head, 1, "cold", hints_on), folder, "power"), "trim_")
     power_mw = sum(bench.series(values, "cold_mw")) / bench.CODES
     rise = bench.THERMAL_RESISTANCE_K_PER_MW * power_mw
 
     # both sequences, without and with the heater's rise, beside the DC sweep of every code
     heated_head = head.replace(".param core_rise=0", f".param core_rise={rise:.6g}")
+    unheated_edges = clock_edges(0)
+    heated_edges = clock_edges(16)
     bench.run_all({
-        "unheated": transient_deck(head, "unheated", True, 0, SEQUENCE_END),
-        "heated": transient_deck(heated_head, "heated", True, 0, SEQUENCE_END),
+        "unheated": transient_deck(head, "unheated", True, 0, unheated_edges[15], unheated_edges[:16]),
+        "heated": transient_deck(heated_head, "heated", True, 0, heated_edges[31], heated_edges),
         "sweep": bench.sweep_deck(head, hints_off),
     }, folder)
 
     time, wave = waveforms(folder, "unheated")
-    v_off = [step_average(time, wave["vref"], step) for step in range(16)]
-    sequence_power_w = (wave["hc"] - wave["vssh"]) * wave["vssh"]
-    sequence_power_mw = 1e3 * sum(step_average(time, sequence_power_w, step) for step in range(16, 32)) / 16
+    v_off = [step_reading(time, wave["vref"], unheated_edges, step) for step in range(16)]
     vce = largest_vce(wave)
     time, wave = waveforms(folder, "heated")
-    v_on = [step_average(time, wave["vref"], step) for step in range(16, 32)]
+    v_on = [step_reading(time, wave["vref"], heated_edges, step) for step in range(16, 32)]
+    heater_w = (wave["hc"] - wave["vssh"]) * wave["vssh"]
+    sequence_power_mw = 1e3 * sum(step_reading(time, heater_w, heated_edges, step)
+                                  for step in range(16, 32)) / 16
     vce = max(vce, largest_vce(wave))
 
     try:

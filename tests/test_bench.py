@@ -1,0 +1,67 @@
+"""The benches' netlist heating, code pins and log readings."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import bench  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def core_text():
+    return (ROOT / "ip/core.spice").read_text()
+
+
+def test_heating_reaches_pair_and_ptat_resistors_only():
+    heated = bench.heated_netlist(core_text()).splitlines()
+    pair = [line for line in heated if line.startswith(("XQ1_", "XQ2_"))]
+    heaters = [line for line in heated if line.startswith("XH")]
+    resistors = [line for line in heated if line.startswith(("XR1_", "XR2_", "XRS"))]
+    switches = [line for line in heated if line.startswith("XS")]
+    assert len(pair) == 36 and all(line.endswith("dtemp={core_rise}") for line in pair)
+    assert resistors and all(line.endswith("trise={core_rise}") for line in resistors)
+    assert heaters and not any("core_rise" in line for line in heaters + switches)
+
+
+def test_heating_outside_the_core_is_left_alone():
+    text = ".subckt other A B\nXQ1_1 A B 0 0 npn13G2 Nx=1\n.ends other\n" + core_text()
+    heated = bench.heated_netlist(text)
+    assert "XQ1_1 A B 0 0 npn13G2 Nx=1\n" in heated
+
+
+def test_heating_fails_without_the_pair():
+    text = "\n".join(line for line in core_text().splitlines() if not line.startswith("XQ2_1 "))
+    with pytest.raises(bench.BenchError):
+        bench.heated_netlist(text)
+
+
+@pytest.mark.parametrize("code", [0, 1, 9, 15])
+def test_set_code_raises_exactly_one_tap(code):
+    lines = bench.set_code(code, heat=1)
+    high = [line.split()[1][3:] for line in lines if line.startswith("alter rah") and line.endswith("=1k")]
+    assert high == ([] if code == 0 else [str(code)])
+    assert "alter rhh resistance=1k" in lines and "alter rhl resistance=1T" in lines
+
+
+def test_walk_solves_every_code_on_the_way():
+    lines = bench.walk(7, 4)
+    assert lines.count("op") == 3
+    assert "alter rah4 resistance=1k" in lines and "alter rah7 resistance=1k" not in lines
+
+
+def test_readings_take_prefixed_values_and_refuse_garbage():
+    log = "note = 3\nvalue_live = 1.2\nvalue_final    =  1.25e+00\n"
+    assert bench.readings(log, "value_") == {"live": 1.2, "final": 1.25}
+    for garbled in ("value_live = nan(ind)x\n", "value_live = nan\n", "value_live = 1.2.3\n"):
+        with pytest.raises(bench.BenchError):
+            bench.readings(garbled, "value_")
+
+
+def test_series_needs_every_code():
+    values = {f"off_v{code}": 1.0 for code in range(15)}
+    with pytest.raises(bench.BenchError):
+        bench.series(values, "off_v")
