@@ -47,14 +47,16 @@ def dc_environment(code=0, heat=0, ip="syltrimref", hints=None):
     return DC_ENVIRONMENT.format(code=code, heat=heat, root=ROOT, hints=included, taps=TAPS, ip=ip)
 
 
-def live_hints(head, folder, code=7, heat=0, ip="syltrimref"):
+def live_hints(head, folder, code=7, heat=0, ip="syltrimref", start=None):
     """Operating-point hints for this corner, from a transient that settles at the live state.
 
     Newton does not find the closed loop from zero, so every DC analysis starts from the last
     point of this run. It starts near the live state with the supplies already up, so a fault
-    in the start-up circuit cannot hand the DC benches a dead state."""
+    in the start-up circuit cannot hand the DC benches a dead state. With start (the hints of
+    an earlier run) every node begins where that run ended, which turns only the heater on."""
     name = f"settle_{code}_{heat}"
-    deck = "\n".join([head, dc_environment(code, heat, ip), SETTLE_START, ".options method=gear",
+    initial = start.read_text().replace(".nodeset", ".ic") if start else SETTLE_START
+    deck = "\n".join([head, dc_environment(code, heat, ip), initial, ".options method=gear",
                        ".control", f"tran 0.1u {SETTLE_TIME:g} {SETTLE_TIME - 1e-6:g} uic",
                        "set filetype=ascii", f"write {name}.raw", ".endc", ".end", ""])
     run(deck, folder, name)

@@ -14,7 +14,7 @@ def main():
     copy.write_text(bench.heated_netlist(netlist.read_text()))
     head = bench.deck_head("tempco", header, copy)
     hints_off = bench.live_hints(head, folder, heat=0)
-    hints_on = bench.live_hints(head, folder, heat=1)
+    hints_on = bench.live_hints(head, folder, heat=1, start=hints_off)
 
     # heater on without heating gives the power and the electrical coupling
     values = bench.readings(bench.run(bench.trim_deck(head, 0, "off", hints_off), folder, "off"), "trim_")
