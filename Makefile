@@ -6,7 +6,7 @@ CONFIG   := signoff/syltrimref.toml
 
 RTL_SOURCES := rtl/trimseq.sv
 
-.PHONY: rtl setup typical test clean
+.PHONY: rtl setup typical test loop-crosscheck clean
 
 rtl: $(BUILD)/rtl/trimseq.vvp
 
@@ -30,6 +30,12 @@ test: setup rtl
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Tian's method at the core's bases and at an input-pair gate, against the row's break at the
+# amplifier output
+loop-crosscheck: setup
+	LOOP_BREAK=base $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/signoff/loop_base
+	LOOP_BREAK=gate $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/signoff/loop_gate
 
 clean:
 	rm -rf $(BUILD)

@@ -41,6 +41,18 @@ SETTLE_START = (".ic v(vref)=1.2 v(xip.xbgr.vb)=1.04 v(xip.xbgr.nb)=0.66 "
                 "v(xip.xbgr.c1)=1.19 v(xip.xbgr.c2)=1.19")
 SETTLE_TIME = 100e-6
 
+# Newton, gmin and source stepping fail at some points of slow_cold, and ngspice then falls
+# back on a transient from the supplies. Its default 10 us stops while VREF is still slewing,
+# so it runs for 500 us here. That transient can also end in the latched state above 1.6 V,
+# where both collectors saturate and the amplifier's inputs are equal, so every DC reading is
+# checked for a balanced input and for headroom across both cascodes.
+OPTRAN = "optran 1 1 1 100n 500u 0"
+BALANCE_V = 5e-3
+HEADROOM_V = 0.1
+EQUILIBRIUM = ("let balance = v(xip.xbgr.d1)-v(xip.xbgr.d2)\n"
+               "let headroom1 = v(xip.xbgr.d1)-v(xip.xbgr.c1)\n"
+               "let headroom2 = v(xip.xbgr.d2)-v(xip.xbgr.c2)")
+
 
 def dc_environment(code=0, heat=0, ip="syltrimref", hints=None):
     included = f".include {hints}" if hints else ""
@@ -159,17 +171,14 @@ def checked_log(folder, name, status):
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()
-              or "timestep too small" in line.lower() or "transient op started" in line.lower()]
+              or "timestep too small" in line.lower()]
     if status != 0 or errors:
         raise BenchError(f"ngspice failed on {folder / name}.sp (exit {status}): {errors[:3]}; see {log}")
     return text
 
 
 def run(deck_text, folder, name):
-    """Runs one deck in folder; returns its log, raising on any ngspice error.
-
-    An operating point that ngspice could only reach by its transient fallback is an error
-    too, because that fallback can stop short of equilibrium and still report success."""
+    """Runs one deck in folder; returns its log, raising on any ngspice error."""
     return run_all({name: deck_text}, folder)[name]
 
 
@@ -211,6 +220,23 @@ def set_code(code, heat=0):
     return lines
 
 
+def equilibrium_lines(prefix, tag):
+    return [EQUILIBRIUM, f'echo "{prefix}balance{tag} = $&balance"',
+            f'echo "{prefix}headroom1_{tag} = $&headroom1"', f'echo "{prefix}headroom2_{tag} = $&headroom2"']
+
+
+def balanced(values):
+    """Raises unless every echoed reading has balanced amplifier inputs and cascode headroom."""
+    balance = {key: value for key, value in values.items() if key.startswith("balance")}
+    headroom = {key: value for key, value in values.items() if key.startswith("headroom")}
+    if not balance or len(headroom) != 2 * len(balance):
+        raise BenchError("no amplifier balance and cascode headroom were echoed")
+    off = {key: value for key, value in balance.items() if abs(value) > BALANCE_V}
+    low = {key: value for key, value in headroom.items() if value < HEADROOM_V}
+    if off or low:
+        raise BenchError(f"not the live equilibrium: inputs {off}, cascode headroom {low}")
+
+
 def walk(start, end, heat=0):
     """Control lines that step the code one at a time from start to end, solving at each."""
     step = 1 if end > start else -1
@@ -222,19 +248,21 @@ def walk(start, end, heat=0):
 
 def sweep_deck(head, hints):
     """All codes, heater off, -20 to 85 C in 5 K steps, each sweep from 25 C outward."""
-    lines = [head, dc_environment(code=7, hints=hints), ".control", "op"]
+    lines = [head, dc_environment(code=7, hints=hints), ".control", OPTRAN, "op"]
     lines += walk(7, 0)
     for code in range(CODES):
         lines += set_code(code)
-        lines += ["op", "dc temp 25 85 5", f"wrdata sweep_up_{code}.txt v(vref)",
-                  "dc temp 25 -20 -5", f"wrdata sweep_down_{code}.txt v(vref)"]
+        saved = "v(vref) v(xip.xbgr.d1)-v(xip.xbgr.d2) v(xip.xbgr.d1)-v(xip.xbgr.c1) v(xip.xbgr.d2)-v(xip.xbgr.c2)"
+        lines += ["op", "dc temp 25 85 5", f"wrdata sweep_up_{code}.txt {saved}",
+                  "dc temp 25 -20 -5", f"wrdata sweep_down_{code}.txt {saved}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def reading_lines(name, code):
     return ["op", "let reading = v(vref)", f'echo "trim_{name}_v{code} = $&reading"',
-            "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "trim_{name}_mw{code} = $&power"']
+            "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "trim_{name}_mw{code} = $&power"',
+            *equilibrium_lines("trim_", code)]
 
 
 def trim_deck(head, heat, name, hints, rise=0.0):
@@ -243,7 +271,7 @@ def trim_deck(head, heat, name, hints, rise=0.0):
     Each operating point starts from the last, and the hints serve the first of each run,
     because a jump of the heater or of several codes at once can leave Newton stranded."""
     lines = [head.replace(".param core_rise=0", f".param core_rise={rise:.6g}"),
-             dc_environment(code=7, heat=heat, hints=hints), ".temp 25", ".control"]
+             dc_environment(code=7, heat=heat, hints=hints), ".temp 25", ".control", OPTRAN]
     for run in (range(7, CODES), range(6, -1, -1)):
         lines += ["reset" if run.start == 6 else "op"]
         for code in run:
@@ -257,8 +285,13 @@ def read_sweeps(folder):
     temperatures = None
     table = []
     for code in range(CODES):
-        up_t, (up_v,) = measure.read_wrdata(folder / f"sweep_up_{code}.txt", 1)
-        down_t, (down_v,) = measure.read_wrdata(folder / f"sweep_down_{code}.txt", 1)
+        up_t, (up_v, *up_checks) = measure.read_wrdata(folder / f"sweep_up_{code}.txt", 4)
+        down_t, (down_v, *down_checks) = measure.read_wrdata(folder / f"sweep_down_{code}.txt", 4)
+        worst = max(abs(up_checks[0]).max(), abs(down_checks[0]).max())
+        least = min(min(check.min() for check in up_checks[1:]), min(check.min() for check in down_checks[1:]))
+        if worst > BALANCE_V or least < HEADROOM_V:
+            raise BenchError(f"sweep of code {code} left the live equilibrium: inputs {worst * 1e3:.1f} mV "
+                             f"apart, cascode headroom {least:.2f} V")
         if abs(up_t[0] - 25) > 1e-9 or abs(down_t[0] - 25) > 1e-9:
             raise BenchError(f"sweep of code {code} does not start at 25 C")
         temps = list(down_t[::-1]) + list(up_t[1:])

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """loop bench: loop gain by Tian's two-injection method at the amplifier output, codes 0 and 15."""
 
+import os
 import sys
 
 import bench
@@ -8,18 +9,23 @@ from bench import BenchError
 
 START = 7
 
+# the break: at the amplifier output (the row); at the core's bases, or at one input-pair
+# gate, for cross-checks outside CI
+BREAKS = {"output": ("loop_break.inc", "xip.xbgr.ao"), "base": ("loop_break_base.inc", "xip.xbgr.vbx"),
+          "gate": ("loop_break_gate.inc", "xip.xbgr.d1")}
+
 # Tian's formula from the voltage-injection run (vv, iv) and the current-injection run (vi2, ii2)
 ANALYSIS = """
 alter v.xip.xbgr.vi acmag=1
 alter i.xip.xbgr.ii acmag=0
 ac dec 20 10 100meg
-let vv = v(xip.xbgr.ao)
+let vv = v({node})
 let iv = i(v.xip.xbgr.vi)
 set voltage_run = $curplot
 alter v.xip.xbgr.vi acmag=0
 alter i.xip.xbgr.ii acmag=1
 ac dec 20 10 100meg
-let vi2 = v(xip.xbgr.ao)
+let vi2 = v({node})
 let ii2 = i(v.xip.xbgr.vi)
 let vv = {$voltage_run}.vv
 let iv = {$voltage_run}.iv
@@ -42,16 +48,23 @@ echo "loop_dc_gain_db{code} = $&dc_gain"
 
 def main():
     header, netlist, folder = bench.signoff_files()
-    head = bench.deck_head("loop", header, netlist) + f".include {bench.ROOT / 'benches/loop_break.inc'}\n"
+    where = os.environ.get("LOOP_BREAK", "output")
+    if where not in BREAKS:
+        raise BenchError(f"LOOP_BREAK must be one of {sorted(BREAKS)}, not {where}")
+    include, node = BREAKS[where]
+    head = bench.deck_head("loop", header, netlist) + f".include {bench.ROOT / 'benches' / include}\n"
     hints = bench.live_hints(head, folder, code=START, ip="syltrimref_loop")
-    lines = [head, bench.dc_environment(code=START, ip="syltrimref_loop", hints=hints), ".control", "op"]
+    lines = [head, bench.dc_environment(code=START, ip="syltrimref_loop", hints=hints), ".control",
+             bench.OPTRAN, "op"]
     position = START
     for code in (0, 15):
         lines += bench.walk(position, code)
         position = code
-        lines += [ANALYSIS.replace("{code}", str(code))]
+        lines += [*bench.equilibrium_lines("loop_", code),
+                  ANALYSIS.replace("{code}", str(code)).replace("{node}", node)]
     lines += [".endc", ".end", ""]
     values = bench.readings(bench.run("\n".join(lines), folder, "loop"), "loop_")
+    bench.balanced(values)
     for code in (0, 15):
         bench.print_figures({name: values[f"{name}{code}"]
                              for name in ("pm_deg", "ugf_hz", "gm_db", "dc_gain_db")})

@@ -13,16 +13,19 @@ def main():
     header, netlist, folder = bench.signoff_files()
     head = bench.deck_head("psrr", header, netlist)
     hints = bench.live_hints(head, folder, code=START)
-    lines = [head, bench.dc_environment(code=START, hints=hints), ".control", "op", "alter vdds acmag=1"]
+    lines = [head, bench.dc_environment(code=START, hints=hints), ".control", bench.OPTRAN, "op",
+             "alter vdds acmag=1"]
     position = START
     for code in (0, 15):
         lines += bench.walk(position, code)
         position = code
-        lines += ["ac dec 10 100 10meg", "let rejection = -db(v(vref))",
+        lines += [*bench.equilibrium_lines("psrr_", code),
+                  "ac dec 10 100 10meg", "let rejection = -db(v(vref))",
                   "meas ac at_1k find rejection at=1k", f'echo "psrr_db{code} = $&at_1k"',
                   "meas ac at_100k find rejection at=100k", f'echo "psrr_100k_db{code} = $&at_100k"']
     lines += [".endc", ".end", ""]
     values = bench.readings(bench.run("\n".join(lines), folder, "psrr"), "psrr_")
+    bench.balanced(values)
     # every code's value is printed under the row's name, so each is judged
     for code in (0, 15):
         bench.print_figures({"psrr_db": values[f"db{code}"], "psrr_100k_db": values[f"100k_db{code}"]})

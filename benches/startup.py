@@ -46,9 +46,12 @@ def main():
 
     # live DC value at this code, corner and temperature
     hints = bench.live_hints(head, folder, code=CODE)
-    live_deck = "\n".join([head, bench.dc_environment(code=CODE, hints=hints), ".control", "op",
-                           "let live = v(vref)", 'echo "value_live = $&live"', ".endc", ".end", ""])
-    live = bench.readings(bench.run(live_deck, folder, "live"), "value_")["live"]
+    live_deck = "\n".join([head, bench.dc_environment(code=CODE, hints=hints), ".control", bench.OPTRAN,
+                           "op", "let live = v(vref)", 'echo "value_live = $&live"',
+                           *bench.equilibrium_lines("value_", ""), ".endc", ".end", ""])
+    values = bench.readings(bench.run(live_deck, folder, "live"), "value_")
+    bench.balanced(values)
+    live = values["live"]
 
     logs = bench.run_all({"together": ramp_deck(head, 0.0), "late": ramp_deck(head, 100e-6)}, folder)
     together = bench.readings(logs["together"], "value_")

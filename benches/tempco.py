@@ -19,8 +19,10 @@ def main():
     # heater on without heating gives the power and the electrical coupling
     values = bench.readings(bench.run(bench.trim_deck(head, 0, "off", hints_off), folder, "off"), "trim_")
     v_off = bench.series(values, "off_v")
+    bench.balanced(values)
     values = bench.readings(bench.run(bench.trim_deck(head, 1, "cold", hints_on), folder, "cold"), "trim_")
     v_cold = bench.series(values, "cold_v")
+    bench.balanced(values)
     power = bench.series(values, "cold_mw")
 
     # one static rise for the pair and R1/R2, from the mean power over the codes
@@ -28,6 +30,7 @@ def main():
     rise = bench.THERMAL_RESISTANCE_K_PER_MW * power_mw
     values = bench.readings(bench.run(bench.trim_deck(head, 1, "on", hints_on, rise), folder, "heated"), "trim_")
     v_on = bench.series(values, "on_v")
+    bench.balanced(values)
 
     bench.run(bench.sweep_deck(head, hints_off), folder, "sweep")
     temperatures, table = bench.read_sweeps(folder)

@@ -120,6 +120,7 @@ def main():
     hints_off = bench.live_hints(head, folder, heat=0)
     hints_on = bench.live_hints(head, folder, heat=1, start=hints_off)
     values = bench.readings(bench.run(bench.trim_deck(head, 1, "cold", hints_on), folder, "power"), "trim_")
+    bench.balanced(values)
     power_mw = sum(bench.series(values, "cold_mw")) / bench.CODES
     rise = bench.THERMAL_RESISTANCE_K_PER_MW * power_mw
 

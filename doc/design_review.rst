@@ -27,8 +27,9 @@ First review
      - serious
      - The ``loop`` bench uses Tian's two-injection method at the amplifier output, with C_VREF,
        the sampling load and every VREF load on the far side of the break.
-     - ``loop`` bench. The cross-check against a break at an input-pair gate is not run yet
-       (pending).
+     - ``loop`` bench, and ``make loop-crosscheck`` (outside CI, see the design notes): a break at
+       the core's bases agrees within 1 deg of phase margin at tt. A break at one input-pair
+       gate does not, because the other input still closes the loop.
    * - A ripple filter on VB puts a pole inside the loop.
      - serious
      - No capacitor on VB.

@@ -65,3 +65,15 @@ def test_series_needs_every_code():
     values = {f"off_v{code}": 1.0 for code in range(15)}
     with pytest.raises(bench.BenchError):
         bench.series(values, "off_v")
+
+
+def test_equilibrium_check_passes_the_live_loop_and_refuses_slewing_or_latched_ones():
+    live = {"balance0": -1.3e-3, "balance15": 1.2e-3, "headroom1_0": 1.05, "headroom2_0": 1.04,
+            "headroom1_15": 1.2, "headroom2_15": 1.21}
+    bench.balanced(live)
+    for key, value in (("balance15", 0.14), ("balance0", -0.14), ("headroom1_0", -0.27), ("headroom2_15", 0.05)):
+        with pytest.raises(bench.BenchError):
+            bench.balanced({**live, key: value})
+    for missing in ({"live": 1.2}, {"balance0": 1e-3}):
+        with pytest.raises(bench.BenchError):
+            bench.balanced(missing)

@@ -24,21 +24,30 @@ curvature peak near 32.5 C, the middle of the range.
 
 ## Results
 
-Every figure below is from the transistor schematic (no block is drawn yet), made by
-`signoff sim signoff/syltrimref.toml BENCH --corner tt` in the session that wrote this table.
-The corners and the mismatch run are made by `signoff run` in CI, whose printed table is the
-record. Rows not met or not built are listed in `signoff/pending`.
+Every figure is from the transistor schematic, because no block is drawn yet. The tt column
+and the corner columns come from `signoff run signoff/syltrimref.toml` in a clean clone
+(`bash .ci/run`, 2026-12-23), except where a cell names another run. A dash is a run that did
+not give a figure. Every row not met, and every part not built, is listed in `signoff/pending`.
 
-| figure | bench | tt | specification |
-|---|---|---|---|
-| tempco after the procedure's code | tempco | 6.07 ppm/C (code 7, best code 7) | 35 ppm/C |
-| VREF at 25 C, heater off, code 7 | tempco | 1.2064 V | 1.194 to 1.206 V |
-| heater power | tempco | 1.482 mW | 1.5 mW within 15 % (stretch) |
-| heater-on coupling without heating | tempco | 80 uV | 30 uV (budget) |
-| PSRR at 1 kHz, worst of codes 0 and 15 | psrr | 70.7 dB | 50 dB |
-| phase margin, worst of codes 0 and 15 | loop | 93.5 deg (gain margin 28 dB) | 55 deg |
-| start-up error 50 us after the supply ramp | startup | 0.06 % | 1 % |
-| supply current, heater off, sampling load running | supply | 16.0 uA | 40 uA |
+| figure | bench | tt | slow_cold | fast_hot | specification |
+|---|---|---|---|---|---|
+| tempco after the procedure's code | tempco | 6.06 ppm/C | - (DC sweep latched, see pending) | 8.62 ppm/C | 35 ppm/C |
+| procedure's code and best code | tempco | 7 and 7 | - | 6 and 6 | within one code |
+| code error in test mode | testmode | 0 | - | 0 | 1 code |
+| VREF read in normal mode at the code found | testmode | 1.1990 V | - | 1.2017 V | 1.194 to 1.206 V at tt |
+| heater power | testmode | 1.506 mW | - | 1.657 mW | 1.5 mW within 15 % (stretch) |
+| largest npn13G2 VCE | testmode | 0.82 V | - | 0.82 V | 1.3 V |
+| transient reading against DC | testmode | 920 uV | - | 583 uV | 100 uV (project row, unmet) |
+| heater-on coupling without heating | tempco | 10 uV | - | 20 uV | 30 uV (project row) |
+| PSRR at 1 kHz, worst of codes 0 and 15 | psrr | 71.0 dB | 68.3 dB | 75.2 dB | 50 dB |
+| phase margin, worst of codes 0 and 15 | loop | 93.6 deg | 93.8 deg | 92.9 deg | 55 deg |
+| gain margin, worst of codes 0 and 15 | loop | 28.9 dB | 27.2 dB | 9.5 dB | 10 dB (project row, unmet) |
+| start-up error 50 us after the supply ramp | startup | 0.07 % | 0.12 % | 0.09 % | 1 % |
+| start-up error 50 us after a late VDDD | startup | 0.07 % | 0.11 % | 0.08 % | 1 % (project row) |
+| supply current, heater off, sampling load running | supply | 15.8 uA | | | 40 uA at tt |
+
+The slow_cold psrr and loop figures are from `signoff sim` runs of those benches at that corner
+in the same session, after the DC benches were given their fallback and equilibrium checks.
 
 ## Commands
 
@@ -52,7 +61,8 @@ and the tests (pytest, then `signoff run` on every configuration in `signoff/`) 
     make test
 
 Both install the Python packages they need (`requirements.txt`) and build the sequencer for
-d_cosim first. CI runs `.ci/run`, which installs `make` and then calls `make test`.
+d_cosim first. CI runs `.ci/run`, which installs `make` and then calls `make test`. The bench
+`loop` can also be run with its break moved, outside CI, by `make loop-crosscheck`.
 
 ## Tools
 
@@ -67,7 +77,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|
 | `ip/` | one SPICE subcircuit a block (core, load, amp, bias, startup, heater, wires, tapbuf), the macro `bgr` and the whole IP `syltrimref` |
 | `rtl/` | the test-mode sequencer `trimseq` |
-| `benches/` | ngspice decks and the Python command benches that signoff runs |
+| `benches/` | the ngspice deck and the Python command benches that signoff runs, and one block bench (`benches/blocks/`) |
 | `python/syltrimref/` | the trim procedure and the measurements |
 | `tests/` | pytest cases; inputs written here go in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
