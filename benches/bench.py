@@ -47,7 +47,8 @@ SETTLE_TIME = 100e-6
 # where both collectors saturate and the amplifier's inputs are equal, so every DC reading is
 # checked for a balanced input and for headroom across both cascodes.
 OPTRAN = "optran 1 1 1 100n 500u 0"
-BALANCE_V = 5e-3
+# a mismatch sample's own offset reaches several mV, a slewing loop's 100 mV and more
+BALANCE_V = 20e-3
 HEADROOM_V = 0.1
 EQUILIBRIUM = ("let balance = v(xip.xbgr.d1)-v(xip.xbgr.d2)\n"
                "let headroom1 = v(xip.xbgr.d1)-v(xip.xbgr.c1)\n"
@@ -155,13 +156,16 @@ def run_all(decks, folder):
     started = {}
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text)
-        stream = open(folder / f"{name}.log", "w")
+        # the models' warnings go to stderr, kept apart so they cannot split an echoed line
+        out = open(folder / f"{name}.log", "w")
+        err = open(folder / f"{name}.err", "w")
         started[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                          stdout=stream, stderr=subprocess.STDOUT), stream)
+                                          stdout=out, stderr=err), out, err)
     logs = {}
-    for name, (process, stream) in started.items():
+    for name, (process, out, err) in started.items():
         status = process.wait()
-        stream.close()
+        out.close()
+        err.close()
         logs[name] = checked_log(folder, name, status)
     return logs
 
@@ -169,7 +173,8 @@ def run_all(decks, folder):
 def checked_log(folder, name, status):
     log = folder / f"{name}.log"
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines()
+    both = text + (folder / f"{name}.err").read_text(errors="replace")
+    errors = [line for line in both.splitlines()
               if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()
               or "timestep too small" in line.lower()]
     if status != 0 or errors:
