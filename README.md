@@ -24,17 +24,19 @@ curvature peak near 32.5 C, the middle of the range.
 
 ## Results
 
-Every figure is from the transistor schematic, because no block is drawn yet. The tt column
-and the corner columns come from `signoff run signoff/syltrimref.toml` in a clean clone
-(`bash .ci/run`, 2026-12-23), except where a cell names another run. A dash is a run that did
-not give a figure. Every row not met, and every part not built, is listed in `signoff/pending`.
+Every figure is from the transistor schematic, because no block is drawn yet. All of them come
+from one run of `bash .ci/run` in a clean clone on 2026-12-23 (`signoff run
+signoff/syltrimref.toml`, whose table is `build/signoff/syltrimref/spec/table.md`). A dash is a
+run that gave no figure. Every row not met, and every part not built, is listed in
+`signoff/pending`.
 
 | figure | bench | tt | slow_cold | fast_hot | specification |
 |---|---|---|---|---|---|
-| tempco after the procedure's code | tempco | 6.06 ppm/C | - (DC sweep latched, see pending) | 8.62 ppm/C | 35 ppm/C |
-| procedure's code and best code | tempco | 7 and 7 | - | 6 and 6 | within one code |
+| tempco after the procedure's code | tempco | 6.06 ppm/C | - | 8.62 ppm/C | 35 ppm/C |
+| tempco, 30 mismatch seeds at tt, worst | tempco | 17.6 ppm/C | | | 60 ppm/C |
+| procedure's code and best code | tempco | 7 and 7 | - | 6 and 6 | |
 | code error in test mode | testmode | 0 | - | 0 | 1 code |
-| VREF read in normal mode at the code found | testmode | 1.1990 V | - | 1.2017 V | 1.194 to 1.206 V at tt |
+| VREF read in normal mode at the code found | testmode | 1.1990 V | - | 1.2017 V | 1.194 to 1.206 V at tt, 1.188 to 1.212 V |
 | heater power | testmode | 1.506 mW | - | 1.657 mW | 1.5 mW within 15 % (stretch) |
 | largest npn13G2 VCE | testmode | 0.82 V | - | 0.82 V | 1.3 V |
 | transient reading against DC | testmode | 920 uV | - | 583 uV | 100 uV (project row, unmet) |
@@ -46,8 +48,13 @@ not give a figure. Every row not met, and every part not built, is listed in `si
 | start-up error 50 us after a late VDDD | startup | 0.07 % | 0.11 % | 0.08 % | 1 % (project row) |
 | supply current, heater off, sampling load running | supply | 15.8 uA | | | 40 uA at tt |
 
-The slow_cold psrr and loop figures are from `signoff sim` runs of those benches at that corner
-in the same session, after the DC benches were given their fallback and equilibrium checks.
+At slow_cold the tempco and testmode benches stop, because their DC sweeps reach a second,
+latched state of the loop and the benches refuse it (see `doc/design_notes.rst`).
+
+In the same run the benches took, at tt, slow_cold and fast_hot: testmode 633, 623 and 664 s,
+tempco 66, 353 and 241 s, startup 224, 250 and 263 s, loop 40, 72 and 211 s, psrr 23, 58 and
+259 s, and supply 101 s at tt. They ran side by side on 8 cores, with the 30 mismatch samples of
+tempco, and the whole check took 983 s.
 
 ## Commands
 
