@@ -28,7 +28,7 @@ XRS2_8 SB7 SB8 VSS rppd w=1u l=96u
 XRS2_9 SB8 SB9 VSS rppd w=1u l=96u
 XRS2_10 SB9 T VSS rppd w=1u l=96u
 
-* tail, two units of the bias diode (2 uA)
+* tail, two units of the bias diode
 XMT T NB VSS VSS sg13_hv_nmos w=8u l=2u
 
 * PMOS mirror, wide swing, gates on the diode-side cascode drain

@@ -26,7 +26,7 @@ XRB18 B17 B18 VSS rppd w=1u l=96u
 XRB19 B18 B19 VSS rppd w=1u l=96u
 XRB20 B19 VSS VSS rppd w=1u l=96u
 
-* reference current, 1 uA from VREF through 25 units into the diode
+* reference current, 0.87 uA at tt from VREF through 25 units into the diode
 XRR1 VREF R1 VSS rppd w=1u l=96u
 XRR2 R1 R2 VSS rppd w=1u l=96u
 XRR3 R2 R3 VSS rppd w=1u l=96u
@@ -54,7 +54,7 @@ XRR24 R23 R24 VSS rppd w=1u l=96u
 XRR25 R24 NB VSS rppd w=1u l=96u
 XMNR NB NB VSS VSS sg13_hv_nmos w=4u l=2u
 
-* cascode gate current, 1 uA through a PMOS mirror into VCG
+* cascode gate current, a copy of the reference through a PMOS mirror into VCG
 XMNC PC NB VSS VSS sg13_hv_nmos w=4u l=2u
 XMPC PC PC VDD VDD sg13_hv_pmos w=2u l=4u
 XMPG VCG PC VDD VDD sg13_hv_pmos w=2u l=4u

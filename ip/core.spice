@@ -1,4 +1,4 @@
-* Brokaw core: npn13G2 pair, R1, tapped R2 with trim switches, heaters, dummies
+* Brokaw core: npn13G2 pair, R1, tapped R2 with trim switches, heaters
 .subckt core C1 C2 VB VSS VSSH HC TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 
 * Q1, four units, one instance each so every unit draws its own mismatch
@@ -136,7 +136,7 @@ XRS3 T3 T2 VSS rppd w=2u l=11u
 XRS2 T2 T1 VSS rppd w=2u l=11u
 XRS1 T1 VSS VSS rppd w=2u l=11u
 
-* tap switches, 150 Ohm on at VDDD 1.08 V, a tenth of a segment
+* tap switches, 200 Ohm on at ss, -20 C and VDDD 1.08 V, a seventh of a segment
 XS1 T1 TAP1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XS2 T2 TAP2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XS3 T3 TAP3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
