@@ -41,7 +41,7 @@ XM4C X VPC S4 VDD sg13_hv_pmos w=4u l=1u
 XMPB VPC VPC VDD VDD sg13_hv_pmos w=2u l=8u
 XMNB VPC NB VSS VSS sg13_hv_nmos w=4u l=2u
 
-* output stage, weak inversion for gm at 5 uA
+* output stage, weak inversion for gm at 6 uA
 XM6 OUT X VDD VDD sg13_hv_pmos w=20u l=1u
 XM7 OUT NB VSS VSS sg13_hv_nmos w=8u l=2u
 

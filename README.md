@@ -25,8 +25,10 @@ curvature peak near 32.5 C, the middle of the range.
 ## Results
 
 Every figure is from the transistor schematic, because no block is drawn yet. All of them come
-from one run of `bash .ci/run` in a clean clone on 2026-12-23 (`signoff run
-signoff/syltrimref.toml`, whose table is `build/signoff/syltrimref/spec/table.md`). A dash is a
+from `bash .ci/run` in a clean clone of commit f2fe63e on 2026-12-23 (`signoff run
+signoff/syltrimref.toml`, whose table is `build/signoff/syltrimref/spec/table.md`). An earlier
+run of commit b874566 gave the same figures, and the commits after f2fe63e change comments and
+documents only. A dash is a
 run that gave no figure. Every row not met, and every part not built, is listed in
 `signoff/pending`.
 
@@ -51,10 +53,10 @@ run that gave no figure. Every row not met, and every part not built, is listed 
 At slow_cold the tempco and testmode benches stop, because their DC sweeps reach a second,
 latched state of the loop and the benches refuse it (see `doc/design_notes.rst`).
 
-In the same run the benches took, at tt, slow_cold and fast_hot: testmode 633, 623 and 664 s,
-tempco 66, 353 and 241 s, startup 224, 250 and 263 s, loop 40, 72 and 211 s, psrr 23, 58 and
-259 s, and supply 101 s at tt. They ran side by side on 8 cores, with the 30 mismatch samples of
-tempco, and the whole check took 983 s.
+In the run of f2fe63e the benches took, at tt, slow_cold and fast_hot: testmode 612, 609 and
+635 s, tempco 61, 343 and 237 s, startup 222, 243 and 255 s, loop 39, 68 and 208 s, and psrr 21,
+55 and 248 s. They ran side by side on 8 cores, with the 30 mismatch samples of tempco, and the
+whole check took 949 s.
 
 ## Commands
 
