@@ -153,14 +153,15 @@ XS13 T13 TAP13 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XS14 T14 TAP14 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XS15 T15 TAP15 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-* heaters, diode connected, two on each side of the pair
-XH1 HC HC VSSH VSS npn13G2 Nx=1 selft=0
-XH2 HC HC VSSH VSS npn13G2 Nx=1 selft=0
-XH3 HC HC VSSH VSS npn13G2 Nx=1 selft=0
-XH4 HC HC VSSH VSS npn13G2 Nx=1 selft=0
-XH5 HC HC VSSH VSS npn13G2 Nx=1 selft=0
-XH6 HC HC VSSH VSS npn13G2 Nx=1 selft=0
-XH7 HC HC VSSH VSS npn13G2 Nx=1 selft=0
-XH8 HC HC VSSH VSS npn13G2 Nx=1 selft=0
+* heaters, diode connected, two stacked on each side of the pair
+* Stacked two high, the heaters take 1.7 V of the supply and the driver only the rest.
+XH1 HC HC HM1 VSS npn13G2 Nx=1 selft=0
+XH2 HM1 HM1 VSSH VSS npn13G2 Nx=1 selft=0
+XH3 HC HC HM2 VSS npn13G2 Nx=1 selft=0
+XH4 HM2 HM2 VSSH VSS npn13G2 Nx=1 selft=0
+XH5 HC HC HM3 VSS npn13G2 Nx=1 selft=0
+XH6 HM3 HM3 VSSH VSS npn13G2 Nx=1 selft=0
+XH7 HC HC HM4 VSS npn13G2 Nx=1 selft=0
+XH8 HM4 HM4 VSSH VSS npn13G2 Nx=1 selft=0
 
 .ends core
