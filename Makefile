@@ -1,18 +1,25 @@
 IVERILOG ?= iverilog
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD    ?= build
 CONFIG   := signoff/syltrimref.toml
 
 RTL_SOURCES := rtl/trimseq.sv
 
-.PHONY: rtl setup typical test loop-crosscheck clean
+.PHONY: rtl layout setup typical test loop-crosscheck clean
 
 rtl: $(BUILD)/rtl/trimseq.vvp
 
 $(BUILD)/rtl/trimseq.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s trimseq -o $@ $(RTL_SOURCES)
+
+# the drawn core and its device positions for the heating map
+layout: $(BUILD)/gds/core.gds
+
+$(BUILD)/gds/core.gds: layout/core.py
+	$(KLAYOUT_PYTHON) layout/core.py
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

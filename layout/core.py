@@ -1,0 +1,344 @@
+"""Common-centroid layout of the Brokaw core (ip/core.spice), drawn with klayout.db.
+
+Writes build/gds/core.gds and build/layout/core_positions.json (device centres in um from the
+pair's centre, for the heating map)."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KLAYOUT_PYTHON = PDK / "libs.tech/klayout/python"
+sys.path[:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/gds/core.gds"
+POSITIONS = ROOT / "build/layout/core_positions.json"
+
+# pair array and heaters, in um
+PITCH = 9.0
+Q1_PLACES = [(-2.5, -2.5), (-0.5, -0.5), (0.5, 0.5), (2.5, 2.5)]
+HEATER_DISTANCE = 46.0
+HEATER_OFFSET = 16.55
+DRIVER = (0.0, 120.0)
+GUARD = 36.5
+HC_RING = HEATER_DISTANCE + 5.0
+VSSH_RING = HEATER_DISTANCE + 7.0
+
+# resistor rows and tap switches
+RES_PITCH = 3.4
+RES_TOP = -72.5
+ROW_PITCH = 18.6
+R1_COLUMNS = (2, 7, 12, 17, 22, 27)
+COLUMNS = 30
+NEAR, FAR = 1.0, 2.0  # track distance beyond a resistor's ends (R2 near, R1 far)
+FEED_E2, FEED_E = -55.0, -57.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("core")
+LAYERS = {name: layout.layer(number, 0) for name, number in
+          dict(activ=1, poly=5, cont=6, m1=8, m2=10, psd=14, via1=19, via2=29, m3=30, via3=49, m4=50, via4=66, m5=67).items()}
+LABEL_LAYERS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(LAYERS[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(layer, points, width=0.4):
+    """Straight pieces between the points, each a box of the given width."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+VIAS = [("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3", "via3", "m4"), ("m4", "via4", "m5")]
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+
+
+def stack(x, y, lower, upper):
+    """Vias from one metal up to another, each landed on a 0.4 um pad."""
+    for below, cut, above in VIAS[METALS.index(lower):METALS.index(upper)]:
+        box(below, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        box(above, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def label(layer, text, x, y):
+    number, purpose = LABEL_LAYERS[layer]
+    top.shapes(layout.layer(number, purpose)).insert(db.DText(text, x, y))
+
+
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    return layout.cell(layout.convert_cell_to_static(cell.cell_index()))
+
+
+def kit_npn():
+    # The kit's drawn npn13G2, since the generator's GDS fails the kit's DRC deck.
+    source = db.Layout()
+    source.read(str(PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+    cell = layout.create_cell("npn13G2")
+    cell.copy_tree(source.cell("npn13G2"))
+    return cell
+
+
+npn = kit_npn()
+rppd = pcell("rppd", w="2u", l="11u", b=0)
+nmos = pcell("nmos", w="4u", l="0.13u", ng=2)
+positions = {}
+
+# npn13G2 unit, relative to its emitter: collector pad (M1) at +1.13, base pad (M1) at -1.14,
+# emitter on M2 over the centre
+C_PAD, B_PAD = 1.13, -1.14
+
+
+def shorted_npn(x, y):
+    place(npn, x, y)
+    box("m1", x - 0.975, y - 1.26, x + 0.975, y + 1.25)
+
+
+# pair array with its dummy ring
+q1 = {(round(px * PITCH, 3), round(py * PITCH, 3)) for px, py in Q1_PLACES}
+tracks = {"C1": 2.75, "C2": 2.05, "VB": B_PAD, "E": -2.05, "E2": -2.75}
+spines = {"C1": -9.0, "C2": 9.0, "VB": 0.0, "E": -27.0, "E2": 27.0}
+counts = {"XQ1": 0, "XQ2": 0}
+for row in range(8):
+    y = (row - 3.5) * PITCH
+    for column in range(8):
+        x = (column - 3.5) * PITCH
+        if row in (0, 7) or column in (0, 7):
+            shorted_npn(x, y)
+            if row == 0:
+                wire("m1", [(x, y), (x, -GUARD)], 0.8)
+            elif row == 7:
+                wire("m1", [(x, y), (x, GUARD)], 0.8)
+            else:
+                wire("m1", [(x, y), (-GUARD if column == 0 else GUARD, y)], 0.8)
+            continue
+        place(npn, x, y)
+        device = "XQ1" if (round(x, 3), round(y, 3)) in q1 else "XQ2"
+        counts[device] += 1
+        positions[f"{device}_{counts[device]}"] = [x, y]
+        collector, emitter = ("C1", "E") if device == "XQ1" else ("C2", "E2")
+        box("m1", x - 0.2, y + 1.01, x + 0.2, y + tracks[collector])
+        stack(x, y + tracks[collector], "m1", "m3")
+        wire("m2", [(x, y), (x, y + tracks[emitter])])
+        stack(x, y + tracks[emitter], "m2", "m3")
+    if row in (0, 7):
+        continue
+    box("m1", -2.5 * PITCH - 0.975, y - 1.26, 2.5 * PITCH + 0.975, y - 1.02)
+    stack(0.0, y + B_PAD, "m1", "m3")
+    for net, offset in tracks.items():
+        wire("m3", [(-27.0, y + offset), (27.0, y + offset)])
+        stack(spines[net], y + offset, "m3", "m4")
+
+pair_bottom, pair_top = -2.5 * PITCH + B_PAD, 2.5 * PITCH + 2.75
+for net in ("C1", "C2", "VB"):
+    wire("m4", [(spines[net], pair_bottom), (spines[net], VSSH_RING + 4.0)], 0.6)
+    label("m4", net, spines[net], VSSH_RING + 3.5)
+
+# substrate guard ring around the pair (VSS)
+for inner, outer, layer in ((GUARD - 0.4, GUARD + 0.4, "activ"), (GUARD - 0.6, GUARD + 0.6, "psd"), (GUARD - 0.4, GUARD + 0.4, "m1")):
+    for sign in (-1, 1):
+        box(layer, -outer, sign * inner, outer, sign * outer)
+        box(layer, sign * inner, -outer, sign * outer, outer)
+steps = int(2 * GUARD)
+for step in range(steps):
+    along = -GUARD + 0.5 + step
+    for x, y in ((along, GUARD), (along, -GUARD), (GUARD, along), (-GUARD, along)):
+        box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+label("m1", "VSS", 0.0, GUARD)
+
+# heaters, one stack of two diode-connected units a side; collector and base joined by an
+# M1 loop on the unit's right
+LOOP = 1.45
+
+
+def heater(name, x, y):
+    place(npn, x, y)
+    box("m1", x + 0.9, y + 1.01, x + LOOP + 0.15, y + 1.25)
+    box("m1", x + 0.9, y - 1.26, x + LOOP + 0.15, y - 1.02)
+    box("m1", x + LOOP - 0.15, y - 1.26, x + LOOP + 0.15, y + 1.25)
+    stack(x + LOOP, y, "m1", "m3")
+    stack(x, y, "m2", "m3")
+    positions[name] = [x, y]
+
+
+d, s = HEATER_DISTANCE, HEATER_OFFSET
+for number, (x, y) in enumerate([(-s, d), (s, d), (-s, -d), (s, -d), (-d, s), (-d, -s), (d, s), (d, -s)], 1):
+    heater(f"XH{number}", x, y)
+# top and bottom: upper unit on the left
+for sign in (1, -1):
+    wire("m3", [(-s, sign * d), (-s, sign * (d - 2)), (s + LOOP, sign * (d - 2)), (s + LOOP, sign * d)])
+    wire("m3", [(-s + LOOP, sign * d), (-s + LOOP, sign * HC_RING)])
+    stack(-s + LOOP, sign * HC_RING, "m3", "m5")
+    wire("m3", [(s, sign * d), (s, sign * VSSH_RING)])
+    stack(s, sign * VSSH_RING, "m3", "m5")
+# left and right: upper unit on top
+for sign in (-1, 1):
+    x = sign * d
+    wire("m3", [(x, s), (x, -s + 2), (x + LOOP, -s + 2), (x + LOOP, -s)])
+    wire("m3", [(x + LOOP, s), (x + LOOP, s + 2), (sign * HC_RING, s + 2)])
+    stack(sign * HC_RING, s + 2, "m3", "m5")
+    wire("m3", [(x, -s), (x, -s - 2), (sign * VSSH_RING, -s - 2)])
+    stack(sign * VSSH_RING, -s - 2, "m3", "m5")
+for ring, net in ((HC_RING, "HC"), (VSSH_RING, "VSSH")):
+    wire("m5", [(-ring, -ring), (ring, -ring), (ring, ring), (-ring, ring), (-ring, -ring)], 1.0)
+    label("m5", net, 0.0, ring)
+
+
+# resistor rows: R1 in six columns of every row, R2 in the rest, dummies at the ends
+def column_x(column):
+    return (column - (COLUMNS - 1) / 2) * RES_PITCH
+
+
+def row_y(row):
+    return RES_TOP - row * ROW_PITCH
+
+
+def end_y(row, side, track=0.0):
+    """y of a resistor's end pad (track 0) or of a track beyond it."""
+    return row_y(row) + 11.28 + track if side == "top" else row_y(row) - 0.28 - track
+
+
+def resistor(name, row, column):
+    place(rppd, column_x(column) - 1.0, row_y(row))
+    if name:
+        positions[name] = [column_x(column), row_y(row) + 5.5]
+
+
+def end_point(row, column, side, track):
+    """M1 from the pad out to the track, with a via up to M2 there."""
+    x = column_x(column)
+    wire("m1", [(x, end_y(row, side)), (x, end_y(row, side, track))], 0.8)
+    stack(x, end_y(row, side, track), "m1", "m2")
+    return x, end_y(row, side, track)
+
+
+def chain(names, columns_by_row, track):
+    """Series resistors laid out row by row, joined alternately at the top and bottom.
+
+    Returns, for each resistor, the points (entry, exit) of its two ends on the track."""
+    ends, count = {}, 0
+    for row, columns in enumerate(columns_by_row):
+        side = "top"
+        previous = None
+        for column in columns:
+            name = names[count]
+            count += 1
+            resistor(name, row, column)
+            entry = end_point(row, column, side, track)
+            if previous:
+                wire("m2", [previous, entry])
+            side = "bottom" if side == "top" else "top"
+            # XRS1's lower end is joined to the dummy beside it, further down
+            exit_point = None if name == "XRS1" else end_point(row, column, side, track)
+            ends[name] = (entry, exit_point, row, side)
+            previous = exit_point
+    return ends
+
+
+r2_columns = [c for c in range(COLUMNS) if c not in R1_COLUMNS]
+r1_rows = [list(reversed(R1_COLUMNS)), list(R1_COLUMNS), list(reversed(R1_COLUMNS))]
+r2_rows = [list(reversed(r2_columns)), list(r2_columns), [c for c in reversed(r2_columns) if c != 0]]
+r1_names = [f"XR1_{k}" for k in range(1, 19)]
+r2_names = [f"XR2_{k}" for k in range(1, 57)] + [f"XRS{k}" for k in range(15, 0, -1)]
+r1 = chain(r1_names, r1_rows, FAR)
+r2 = chain(r2_names, r2_rows, NEAR)
+
+
+def link(first, second):
+    """M3 down from a row's last resistor to the next row's first."""
+    (x1, y1), (x2, y2) = first, second
+    stack(x1, y1, "m2", "m3")
+    stack(x2, y2, "m2", "m3")
+    wire("m3", [(x1, y1), (x2, y2)])
+
+
+for row_end, row_start in ((5, 6), (11, 12)):
+    link(r1[r1_names[row_end]][1], r1[r1_names[row_start]][0])
+for row_end, row_start in ((23, 24), (47, 48)):
+    link(r2[r2_names[row_end]][1], r2[r2_names[row_start]][0])
+
+# E2 into R1, E between R1's end and R2's start
+x, y = r1["XR1_1"][0]
+stack(x, y, "m2", "m3")
+wire("m3", [(x, y), (x, FEED_E2)])
+stack(x, FEED_E2, "m3", "m4")
+wire("m4", [(spines["E2"], pair_top), (spines["E2"], FEED_E2), (x, FEED_E2)], 0.6)
+x, y = r2["XR2_1"][0]
+stack(x, y, "m2", "m3")
+wire("m3", [(x, y), (x, FEED_E)])
+stack(x, FEED_E, "m3", "m4")
+x_end, y_end = r1["XR1_18"][1]
+feed_low = (row_y(1) - 2.2 + end_y(2, "top", FAR) + 0.2) / 2
+wire("m4", [(x, FEED_E), (spines["E"], FEED_E)], 0.6)
+wire("m4", [(spines["E"], pair_top), (spines["E"], feed_low), (x_end, feed_low)], 0.6)
+stack(x_end, feed_low, "m3", "m4")
+stack(x_end, y_end, "m2", "m3")
+wire("m3", [(x_end, feed_low), (x_end, y_end)])
+
+# tap switches below the last row: drain to Tk, gate TAPk, source and bulk VSS
+switch_y = row_y(2) - 6.3
+vss_left, vss_right = column_x(-2) - 2.2, column_x(COLUMNS + 1) + 2.2
+for k in range(1, 16):
+    x, y = r2[f"XRS{k}"][0]
+    origin = x - 0.66
+    place(nmos, origin, switch_y)
+    positions[f"XS{k}"] = [x, switch_y + 1.0]
+    box("poly", origin + 0.34, switch_y - 0.62, origin + 0.98, switch_y - 0.18)
+    box("cont", origin + 0.58, switch_y - 0.48, origin + 0.74, switch_y - 0.32)
+    box("m1", origin + 0.46, switch_y - 0.6, origin + 0.86, switch_y - 0.2)
+    label("m1", f"TAP{k}", x, switch_y - 0.4)
+    box("m1", origin + 0.58, switch_y + 2.0, origin + 0.74, switch_y + 2.45)
+    stack(x, switch_y + 2.45, "m1", "m3")
+    stack(x, y, "m2", "m3")
+    wire("m3", [(x, y), (x, switch_y + 2.45)])
+    for source in (0.15, 1.17):
+        stack(origin + source, switch_y + 1.0, "m1", "m2")
+wire("m2", [(vss_left, switch_y + 1.0), (r2["XRS15"][0][0] + 1.0, switch_y + 1.0)])
+stack(vss_left, switch_y + 1.0, "m1", "m2")
+
+# substrate tie under the switches
+tie_y = switch_y - 1.4
+tie_right = r2["XRS15"][0][0] + 1.0
+box("activ", vss_left, tie_y - 0.25, tie_right, tie_y + 0.25)
+box("psd", vss_left - 0.2, tie_y - 0.45, tie_right + 0.2, tie_y + 0.45)
+box("m1", vss_left - 0.4, tie_y - 0.2, tie_right, tie_y + 0.2)
+for step in range(int(tie_right - vss_left) - 1):
+    x = vss_left + 0.5 + step
+    box("cont", x - 0.08, tie_y - 0.08, x + 0.08, tie_y + 0.08)
+
+# dummy resistors, shorted and tied to VSS, and the VSS lines that join them
+for row in range(3):
+    dummies = [-2, -1] + ([0] if row == 2 else [])
+    for group, outside in ((dummies, vss_left), ([COLUMNS, COLUMNS + 1], vss_right)):
+        for column in group:
+            resistor(None, row, column)
+            wire("m1", [(column_x(column), end_y(row, "top")), (column_x(column), end_y(row, "bottom"))], 0.8)
+        for side in ("top", "bottom"):
+            far_column = max(group) if outside == vss_left else min(group)
+            box("m1", outside, end_y(row, side) - 0.15, column_x(far_column) + (1.0 if outside == vss_left else -1.0), end_y(row, side) + 0.15)
+# XRS1's lower end joins the dummy beside it
+box("m1", column_x(0), end_y(2, "bottom") - 0.15, column_x(1) + 1.0, end_y(2, "bottom") + 0.15)
+bottom = tie_y
+for x in (vss_left, vss_right):
+    wire("m1", [(x, bottom), (x, 0.0), (-GUARD if x < 0 else GUARD, 0.0)], 0.8)
+wire("m1", [(vss_left, bottom), (vss_right, bottom)], 0.8)
+
+GDS.parent.mkdir(parents=True, exist_ok=True)
+POSITIONS.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(GDS))
+POSITIONS.write_text(json.dumps({"unit_um": PITCH, "driver": list(DRIVER), "devices": positions}, indent=1) + "\n")
+box_um = top.dbbox()
+print(f"core: {box_um.width():.1f} x {box_um.height():.1f} um, {len(positions)} devices placed")
