@@ -16,9 +16,7 @@ $(BUILD)/rtl/trimseq.vvp: $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s trimseq -o $@ $(RTL_SOURCES)
 
 # the drawn core and its device positions for the heating map
-layout: $(BUILD)/gds/core.gds
-
-$(BUILD)/gds/core.gds: layout/core.py
+layout:
 	$(KLAYOUT_PYTHON) layout/core.py
 
 setup:
