@@ -109,11 +109,12 @@ def shorted_npn(x, y):
 
 # pair array with its dummy ring
 q1 = {(round(px * PITCH, 3), round(py * PITCH, 3)) for px, py in Q1_PLACES}
-tracks = {"C1": 2.75, "C2": 2.05, "VB": B_PAD, "E": -2.05, "E2": -2.75}
+tracks = {"C1": 2.9, "C2": 1.9, "E": -1.9, "E2": -2.9}
 spines = {"C1": -9.0, "C2": 9.0, "VB": 0.0, "E": -27.0, "E2": 27.0}
 counts = {"XQ1": 0, "XQ2": 0}
 for row in range(8):
     y = (row - 3.5) * PITCH
+    reach = {net: [spines[net]] for net in tracks}
     for column in range(8):
         x = (column - 3.5) * PITCH
         if row in (0, 7) or column in (0, 7):
@@ -134,15 +135,21 @@ for row in range(8):
         stack(x, y + tracks[collector], "m1", "m3")
         wire("m2", [(x, y), (x, y + tracks[emitter])])
         stack(x, y + tracks[emitter], "m2", "m3")
+        reach[collector].append(x)
+        reach[emitter].append(x)
     if row in (0, 7):
         continue
     box("m1", -2.5 * PITCH - 0.975, y - 1.26, 2.5 * PITCH + 0.975, y - 1.02)
-    stack(0.0, y + B_PAD, "m1", "m3")
-    for net, offset in tracks.items():
-        wire("m3", [(-27.0, y + offset), (27.0, y + offset)])
-        stack(spines[net], y + offset, "m3", "m4")
+    stack(0.0, y + B_PAD, "m1", "m4")
 
-pair_bottom, pair_top = -2.5 * PITCH + B_PAD, 2.5 * PITCH + 2.75
+    # Each track runs only from its spine to the row's last unit on that net, to keep the
+    # coupling between C1, C2, E and E2 low.
+    for net, offset in tracks.items():
+        if len(reach[net]) > 1:
+            wire("m3", [(min(reach[net]), y + offset), (max(reach[net]), y + offset)])
+            stack(spines[net], y + offset, "m3", "m4")
+
+pair_bottom, pair_top = -2.5 * PITCH + B_PAD, 2.5 * PITCH + tracks["C1"]
 for net in ("C1", "C2", "VB"):
     wire("m4", [(spines[net], pair_bottom), (spines[net], VSSH_RING + 4.0)], 0.6)
     label("m4", net, spines[net], VSSH_RING + 3.5)
