@@ -97,9 +97,9 @@ rppd = pcell("rppd", w="2u", l="11u", b=0)
 nmos = pcell("nmos", w="4u", l="0.13u", ng=2)
 positions = {}
 
-# npn13G2 unit, relative to its emitter: collector pad (M1) at +1.13, base pad (M1) at -1.14,
-# emitter on M2 over the centre
-C_PAD, B_PAD = 1.13, -1.14
+# npn13G2 unit, relative to its emitter: collector pad (M1) from +1.01 to +1.25, base pad (M1)
+# centred at -1.14, emitter on M2 over the centre
+B_PAD = -1.14
 
 
 def shorted_npn(x, y):
