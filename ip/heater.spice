@@ -28,9 +28,11 @@ XCF vref_filtered VSS cap_cmim w=57.7u l=57.7u
 * 4u/2u: near weak inversion at 4 uA for gm, long for matching
 XMN1 diode fb tail VSS sg13_hv_nmos w=4u l=2u
 XMN2 gate vref_filtered tail VSS sg13_hv_nmos w=4u l=2u
-* 1u/1u: same current density as the mirror unit, so the output rests at the mirror's gate voltage
-XMP1 diode diode VDD VDD sg13_hv_pmos w=1u l=1u
-XMP2 gate diode VDD VDD sg13_hv_pmos w=1u l=1u
+* 1.5u/1u: same current density as the mirror unit, so the output rests at the mirror's gate voltage
+XMP1 diode diode VDD VDD sg13_hv_pmos w=1.5u l=1u
+XMP2 gate diode VDD VDD sg13_hv_pmos w=1.5u l=1u
+* 2 pF on the output to VDD: sets the loop's crossover
+XCC gate VDD cap_cmim w=36.5u l=36.5u
 * about 40k: 7 to 9 uA of tail from the 0.3 V left under the pair
 XRT tail tail_sw VSS rppd w=1u l=154u
 * 2u/0.5u: small drop at the tail current
@@ -43,7 +45,7 @@ XMPR fb gate VDD VDD sg13_hv_pmos w=8u l=1u
 * The typical power is set to 1.475 mW rather than 1.5 mW, because the fast rppd corner
 * raises the power by 10.4 % and the slow one lowers it by 8.3 %.
 * returned to VSSH, so its 45 uA leaves the core's ground when the heater turns on
-XRR fb VSSH VSS rppd w=2u l=206u
+XRR fb VSSH VSS rppd w=2u l=414u
 
 * heater source
 * 40 fingers of the 8u/1u unit, 1.80 mA at typical

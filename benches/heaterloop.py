@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""heaterloop bench: the heater driver's loop gain by Tian's method, and its turn-on transient."""
+
+import sys
+
+import bench
+from bench import BenchError
+
+CODE = 7
+
+# the break: between the error amplifier's output and the gates of the reference and output PMOS
+AMPLIFIER_OUTPUT = "gate"
+MIRROR_GATES = "gate_mirror"
+
+# HEAT's buffer input rises at EDGE; the last microsecond of a test-mode step gives the final values
+EDGE = 2e-6
+STEP = 20e-6
+
+ANALYSIS = """
+alter v.xip.xbgr.xheater.vi acmag=1
+alter i.xip.xbgr.xheater.ii acmag=0
+ac dec 20 100 1g
+let vv = v(xip.xbgr.xheater.gate)
+let iv = i(v.xip.xbgr.xheater.vi)
+set voltage_run = $curplot
+alter v.xip.xbgr.xheater.vi acmag=0
+alter i.xip.xbgr.xheater.ii acmag=1
+ac dec 20 100 1g
+let vi2 = v(xip.xbgr.xheater.gate)
+let ii2 = i(v.xip.xbgr.xheater.vi)
+let vv = {$voltage_run}.vv
+let iv = {$voltage_run}.iv
+let loopgain = -1/(1-1/(2*(iv*vi2-vv*ii2)+vv+ii2))
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+meas ac ugf when gain_db=0
+meas ac phase_at_ugf find phase_deg at=ugf
+let margin = 180 + phase_at_ugf
+meas ac f180 when phase_deg=-180
+meas ac gain_at_f180 find gain_db at=f180
+let gain_margin = -gain_at_f180
+meas ac dc_gain find gain_db at=100
+echo "heaterloop_pm_deg = $&margin"
+echo "heaterloop_ugf_hz = $&ugf"
+echo "heaterloop_gm_db = $&gain_margin"
+echo "heaterloop_dc_gain_db = $&dc_gain"
+"""
+
+# HEAT through its buffer from a 1 kOhm source with 2 ns edges; the static pull-down is lifted
+TRANSIENT = """
+alter rhl resistance=1T
+tran 5n {stop:g} 0 5n
+let power = (v(xip.xbgr.hc)-v(vssh))*v(vssh)
+meas tran final_w avg power from={final_from:g} to={stop:g}
+meas tran vref_before avg v(vref) from={before_from:g} to={edge:g}
+meas tran vref_final avg v(vref) from={final_from:g} to={stop:g}
+let late = (abs(power - final_w) gt 0.01*final_w) * (time gt {edge:g})
+let settle_us = 1e6*(vecmax(late*time) - {edge:g})
+let after = time gt {edge:g}
+let vref_peak_uv = 1e6*vecmax(after*abs(v(vref) - vref_before))
+let vref_shift_uv = 1e6*(vref_final - vref_before)
+let power_mw = 1e3*final_w
+echo "heaterloop_settle_us = $&settle_us"
+echo "heaterloop_power_mw = $&power_mw"
+echo "heaterloop_vref_peak_uv = $&vref_peak_uv"
+echo "heaterloop_vref_shift_uv = $&vref_shift_uv"
+"""
+
+
+def broken_netlist(netlist_text):
+    """Copy of the netlist with Tian's sources between the heater's amplifier and its mirror gates."""
+    lines = []
+    in_heater = False
+    moved = 0
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        lowered = line.strip().lower()
+        if lowered.startswith(".subckt heater "):
+            in_heater = True
+        elif in_heater and lowered.startswith(".ends"):
+            lines += [f"Vi {AMPLIFIER_OUTPUT} {MIRROR_GATES} dc 0 ac 0", f"Ii 0 {AMPLIFIER_OUTPUT} dc 0 ac 0"]
+            in_heater = False
+        elif (in_heater and len(fields) > 5 and fields[0].upper().startswith("XM")
+              and fields[2] == AMPLIFIER_OUTPUT and fields[5] == "sg13_hv_pmos"):
+            fields[2] = MIRROR_GATES
+            line = " ".join(fields)
+            moved += 1
+        lines.append(line)
+    if moved != 2:
+        raise BenchError(f"the heater's break reached {moved} mirror gates, expected the reference and the output PMOS")
+    return "\n".join(lines) + "\n"
+
+
+def transient_lines():
+    stop = EDGE + STEP
+    return [f"VHEATSTEP heat_step 0 pulse(0 {{vddd}} {EDGE:g} 2n 2n 1 2)", "RHEATSTEP heat_step ah 1k",
+            ".control", bench.OPTRAN,
+            TRANSIENT.format(stop=stop, edge=EDGE, final_from=stop - 1e-6, before_from=EDGE - 1e-6),
+            ".endc", ".end", ""]
+
+
+def main():
+    header, netlist, folder = bench.signoff_files()
+    copy = folder / "heaterloop_netlist.spice"
+    copy.write_text(broken_netlist(netlist.read_text()))
+    head = bench.deck_head("heaterloop", header, copy)
+
+    hints_off = bench.live_hints(head, folder, code=CODE, heat=0)
+    hints_on = bench.live_hints(head, folder, code=CODE, heat=1, start=hints_off)
+    loop = [head, bench.dc_environment(code=CODE, heat=1, hints=hints_on), ".control", bench.OPTRAN, "op",
+            *bench.equilibrium_lines("heaterloop_", 0), ANALYSIS, ".endc", ".end", ""]
+    step = [head, bench.dc_environment(code=CODE, heat=0, hints=hints_off), *transient_lines()]
+    logs = bench.run_all({"heaterloop_ac": "\n".join(loop), "heaterloop_tran": "\n".join(step)}, folder)
+
+    values = bench.readings(logs["heaterloop_ac"] + logs["heaterloop_tran"], "heaterloop_")
+    bench.balanced(values)
+    bench.print_figures({name: values[name] for name in
+                         ("pm_deg", "ugf_hz", "gm_db", "dc_gain_db", "settle_us", "power_mw",
+                          "vref_peak_uv", "vref_shift_uv")})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError) as error:
+        sys.exit(f"heaterloop: {error}")
