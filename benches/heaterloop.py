@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""heaterloop bench: the heater driver's loop gain by Tian's method, and its turn-on transient."""
+"""heaterloop bench: the heater driver's loop and the main loop with the heater on, and the turn-on transient."""
 
 import sys
 
@@ -7,6 +7,7 @@ import bench
 from bench import BenchError
 
 CODE = 7
+MAIN_CODES = (0, 15)
 
 # the break: between the error amplifier's output and the gates of the reference and output PMOS
 AMPLIFIER_OUTPUT = "gate"
@@ -16,18 +17,22 @@ MIRROR_GATES = "gate_mirror"
 EDGE = 2e-6
 STEP = 20e-6
 
+# Tian's formula from the voltage-injection run (vv, iv) and the current-injection run (vi2, ii2);
+# the other break's sources stay at zero
 ANALYSIS = """
-alter v.xip.xbgr.xheater.vi acmag=1
-alter i.xip.xbgr.xheater.ii acmag=0
+alter v.{other}vi acmag=0
+alter i.{other}ii acmag=0
+alter v.{here}vi acmag=1
+alter i.{here}ii acmag=0
 ac dec 20 100 1g
-let vv = v(xip.xbgr.xheater.gate)
-let iv = i(v.xip.xbgr.xheater.vi)
+let vv = v({node})
+let iv = i(v.{here}vi)
 set voltage_run = $curplot
-alter v.xip.xbgr.xheater.vi acmag=0
-alter i.xip.xbgr.xheater.ii acmag=1
+alter v.{here}vi acmag=0
+alter i.{here}ii acmag=1
 ac dec 20 100 1g
-let vi2 = v(xip.xbgr.xheater.gate)
-let ii2 = i(v.xip.xbgr.xheater.vi)
+let vi2 = v({node})
+let ii2 = i(v.{here}vi)
 let vv = {$voltage_run}.vv
 let iv = {$voltage_run}.iv
 let loopgain = -1/(1-1/(2*(iv*vi2-vv*ii2)+vv+ii2))
@@ -40,11 +45,20 @@ meas ac f180 when phase_deg=-180
 meas ac gain_at_f180 find gain_db at=f180
 let gain_margin = -gain_at_f180
 meas ac dc_gain find gain_db at=100
-echo "heaterloop_pm_deg = $&margin"
-echo "heaterloop_ugf_hz = $&ugf"
-echo "heaterloop_gm_db = $&gain_margin"
-echo "heaterloop_dc_gain_db = $&dc_gain"
+echo "heaterloop_{tag}pm_deg = $&margin"
+echo "heaterloop_{tag}ugf_hz = $&ugf"
+echo "heaterloop_{tag}gm_db = $&gain_margin"
+echo "heaterloop_{tag}dc_gain_db = $&dc_gain"
 """
+
+HEATER = "xip.xbgr.xheater."
+MAIN = "xip.xbgr."
+
+
+def analysis(here, other, node, tag):
+    return (ANALYSIS.replace("{here}", here).replace("{other}", other)
+            .replace("{node}", node).replace("{tag}", tag))
+
 
 # HEAT through its buffer from a 1 kOhm source with 2 ns edges; the static pull-down is lifted
 TRANSIENT = """
@@ -59,11 +73,18 @@ let settle_us = 1e6*(vecmax(late*time) - {edge:g})
 let after = time gt {edge:g}
 let vref_peak_uv = 1e6*vecmax(after*abs(v(vref) - vref_before))
 let vref_shift_uv = 1e6*(vref_final - vref_before)
+let vref_late = (abs(v(vref) - vref_final) gt 30e-6) * (time gt {edge:g})
+let vref_settle_us = 1e6*(vecmax(vref_late*time) - {edge:g})
 let power_mw = 1e3*final_w
+let lower = max(max(v(xip.xbgr.xcore.hm1), v(xip.xbgr.xcore.hm2)), max(v(xip.xbgr.xcore.hm3), v(xip.xbgr.xcore.hm4))) - v(vssh)
+let upper = v(xip.xbgr.hc) - min(min(v(xip.xbgr.xcore.hm1), v(xip.xbgr.xcore.hm2)), min(v(xip.xbgr.xcore.hm3), v(xip.xbgr.xcore.hm4)))
+let heater_vce_v = vecmax(max(lower, upper))
 echo "heaterloop_settle_us = $&settle_us"
 echo "heaterloop_power_mw = $&power_mw"
 echo "heaterloop_vref_peak_uv = $&vref_peak_uv"
 echo "heaterloop_vref_shift_uv = $&vref_shift_uv"
+echo "heaterloop_vref_settle_us = $&vref_settle_us"
+echo "heaterloop_heater_vce_v = $&heater_vce_v"
 """
 
 
@@ -103,20 +124,33 @@ def main():
     header, netlist, folder = bench.signoff_files()
     copy = folder / "heaterloop_netlist.spice"
     copy.write_text(broken_netlist(netlist.read_text()))
-    head = bench.deck_head("heaterloop", header, copy)
+    head = (bench.deck_head("heaterloop", header, copy)
+            + f".include {bench.ROOT / 'benches' / 'loop_break.inc'}\n")
+    ip = "syltrimref_loop"
 
-    hints_off = bench.live_hints(head, folder, code=CODE, heat=0)
-    hints_on = bench.live_hints(head, folder, code=CODE, heat=1, start=hints_off)
-    loop = [head, bench.dc_environment(code=CODE, heat=1, hints=hints_on), ".control", bench.OPTRAN, "op",
-            *bench.equilibrium_lines("heaterloop_", 0), ANALYSIS, ".endc", ".end", ""]
-    step = [head, bench.dc_environment(code=CODE, heat=0, hints=hints_off), *transient_lines()]
+    # the heater's loop at code 7, then the main loop at codes 0 and 15, all with the heater on
+    hints_off = bench.live_hints(head, folder, code=CODE, heat=0, ip=ip)
+    hints_on = bench.live_hints(head, folder, code=CODE, heat=1, ip=ip, start=hints_off)
+    loop = [head, bench.dc_environment(code=CODE, heat=1, ip=ip, hints=hints_on), ".control", bench.OPTRAN,
+            "op", *bench.equilibrium_lines("heaterloop_", CODE),
+            analysis(HEATER, MAIN, HEATER + AMPLIFIER_OUTPUT, "")]
+    position = CODE
+    for code in MAIN_CODES:
+        lines_walk = bench.walk(position, code, heat=1)
+        position = code
+        loop += [*lines_walk, *bench.equilibrium_lines("heaterloop_", code),
+                 analysis(MAIN, HEATER, MAIN + "ao", f"main_{code}_")]
+    loop += [".endc", ".end", ""]
+    step = [head, bench.dc_environment(code=CODE, heat=0, ip=ip, hints=hints_off), *transient_lines()]
     logs = bench.run_all({"heaterloop_ac": "\n".join(loop), "heaterloop_tran": "\n".join(step)}, folder)
 
     values = bench.readings(logs["heaterloop_ac"] + logs["heaterloop_tran"], "heaterloop_")
     bench.balanced(values)
-    bench.print_figures({name: values[name] for name in
-                         ("pm_deg", "ugf_hz", "gm_db", "dc_gain_db", "settle_us", "power_mw",
-                          "vref_peak_uv", "vref_shift_uv")})
+    figures = {name: values[name] for name in ("pm_deg", "ugf_hz", "gm_db", "dc_gain_db", "settle_us",
+                                               "power_mw", "heater_vce_v", "vref_peak_uv", "vref_shift_uv", "vref_settle_us")}
+    figures["main_pm_deg"] = min(values[f"main_{code}_pm_deg"] for code in MAIN_CODES)
+    figures["main_gm_db"] = min(values[f"main_{code}_gm_db"] for code in MAIN_CODES)
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":
