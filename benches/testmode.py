@@ -39,8 +39,10 @@ def clock_source(edges):
     return "pwl(" + " ".join(points) + ")"
 
 
+MIDDLES = ("hm1", "hm2", "hm3", "hm4")
+NAMES = ("vref", "c1", "e1", "c2", "e2", "hc", "vssh") + MIDDLES
 SAVED = ("v(vref) v(xip.xbgr.c1) v(xip.xbgr.xcore.e) v(xip.xbgr.c2) v(xip.xbgr.xcore.e2) "
-         "v(xip.xbgr.hc) v(vssh)")
+         "v(xip.xbgr.hc) v(vssh) " + " ".join(f"v(xip.xbgr.xcore.{node})" for node in MIDDLES))
 
 SOURCES = """
 VDDS vdds 0 pwl(0 0 10u {{vdd}})
@@ -94,8 +96,8 @@ def transient_deck(head, name, test, code, stop, edges=()):
 
 
 def waveforms(folder, name):
-    time, vectors = measure.read_wrdata(folder / f"{name}.txt", 7)
-    return time, dict(zip(("vref", "c1", "e1", "c2", "e2", "hc", "vssh"), vectors))
+    time, vectors = measure.read_wrdata(folder / f"{name}.txt", len(NAMES))
+    return time, dict(zip(NAMES, vectors))
 
 
 def step_reading(time, value, edges, step):
@@ -103,8 +105,10 @@ def step_reading(time, value, edges, step):
 
 
 def largest_vce(wave):
-    return max(max(wave["c1"] - wave["e1"]), max(wave["c2"] - wave["e2"]),
-               max(wave["hc"] - wave["vssh"]))
+    """Largest VCE of the pair and of every heater, upper and lower unit of each stack."""
+    heaters = [max(wave["hc"] - wave[middle]) for middle in MIDDLES]
+    heaters += [max(wave[middle] - wave["vssh"]) for middle in MIDDLES]
+    return max(max(wave["c1"] - wave["e1"]), max(wave["c2"] - wave["e2"]), *heaters)
 
 
 def main():
@@ -112,9 +116,7 @@ def main():
     subprocess.run(["make", "-s", "rtl"], cwd=bench.ROOT, check=True)
     cosim = folder / "trimseq_cosim.inc"
     cosim.write_text((bench.ROOT / "benches/trimseq_cosim.inc").read_text().replace("@ROOT@", str(bench.ROOT)))
-    copy = folder / "heated_netlist.spice"
-    copy.write_text(bench.heated_netlist(netlist.read_text()))
-    head = bench.deck_head("testmode", header, copy) + f".include {cosim}\n"
+    head = bench.deck_head("testmode", header, netlist) + f".include {cosim}\n"
 
     # heater power at 25 C with the heater on and no heating, every code
     hints_off = bench.live_hints(head, folder, heat=0)

@@ -185,16 +185,19 @@ d, s = HEATER_DISTANCE, HEATER_OFFSET
 for number, (x, y) in enumerate([(-s, d), (s, d), (-s, -d), (s, -d), (-d, s), (-d, -s), (d, s), (d, -s)], 1):
     heater(f"XH{number}", x, y)
 # top and bottom: upper unit on the left
-for sign in (1, -1):
+# The stacks' middle nets are labelled so that the benches can read each heater's VCE.
+for sign, middle in ((1, "HM1"), (-1, "HM2")):
     wire("m3", [(-s, sign * d), (-s, sign * (d - 2)), (s + LOOP, sign * (d - 2)), (s + LOOP, sign * d)])
+    label("m3", middle, 0.0, sign * (d - 2))
     wire("m3", [(-s + LOOP, sign * d), (-s + LOOP, sign * HC_RING)])
     stack(-s + LOOP, sign * HC_RING, "m3", "m5")
     wire("m3", [(s, sign * d), (s, sign * VSSH_RING)])
     stack(s, sign * VSSH_RING, "m3", "m5")
 # left and right: upper unit on top
-for sign in (-1, 1):
+for sign, middle in ((-1, "HM3"), (1, "HM4")):
     x = sign * d
     wire("m3", [(x, s), (x, -s + 2), (x + LOOP, -s + 2), (x + LOOP, -s)])
+    label("m3", middle, x + LOOP / 2, -s + 2)
     wire("m3", [(x + LOOP, s), (x + LOOP, s + 2), (sign * HC_RING, s + 2)])
     stack(sign * HC_RING, s + 2, "m3", "m5")
     wire("m3", [(x, -s), (x, -s - 2), (sign * VSSH_RING, -s - 2)])
