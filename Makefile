@@ -23,12 +23,12 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # test mode, the procedure's code, VREF and tempco at the typical corner
-typical: setup rtl
+typical: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt
 	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0
 
 # unit tests, then every configuration in signoff/ as a whole
-test: setup rtl
+test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -17,9 +17,8 @@ CODES = 16
 # 10 K/mW between the heater's power and the core pair, from the specification
 THERMAL_RESISTANCE_K_PER_MW = 10.0
 
-# the core's pair units and the resistors that set the PTAT term
-HEATED_BJT = re.compile(r"^(XQ[12]_\d+ .*npn13G2.*)$", re.IGNORECASE)
-HEATED_RESISTOR = re.compile(r"^(XR(?:1_|2_|S)\d+ .*rppd.*)$", re.IGNORECASE)
+# R1, R2 above the taps and the trim segments
+CORE_RESISTORS = 18 + 56 + 15
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 TAPS = " ".join(f"a{code}" for code in range(1, CODES))
@@ -37,8 +36,11 @@ XCADC vref 0 cap_cmim w=36.5u l=36.5u
 """
 
 # a start near the live state, so the settling never depends on the start-up circuit
+# The emitters are set too, because the extracted core's 17 and 31 fF on E and E2 cannot
+# follow a VB that starts at 1.04 V, and the first step then fails.
 SETTLE_START = (".ic v(vref)=1.2 v(xip.xbgr.vb)=1.04 v(xip.xbgr.nb)=0.66 "
-                "v(xip.xbgr.c1)=1.19 v(xip.xbgr.c2)=1.19")
+                "v(xip.xbgr.c1)=1.19 v(xip.xbgr.c2)=1.19 "
+                "v(xip.xbgr.xcore.e)=0.39 v(xip.xbgr.xcore.e2)=0.445")
 SETTLE_TIME = 100e-6
 
 # Newton, gmin and source stepping fail at some points of slow_cold, and ngspice then falls
@@ -116,34 +118,49 @@ def signoff_files():
 
 
 def heated_netlist(netlist_text):
-    """Copy of the netlist in which the pair and R1/R2 follow the parameter core_rise."""
+    """Copy of the netlist in which the pair and R1/R2 follow the parameter core_rise.
+
+    Devices are found by their nets, not their names, so the same code serves the schematic
+    and Magic's extraction (X0, X1, ...). A pair unit is an npn13G2 whose collector is C1 or
+    C2. Every rppd of the core sets the PTAT term (R1, R2 and the trim segments), except the
+    dummies with both ends on VSS. The extraction also drops the instance parameter selft=0
+    of the schematic, so it is put back on every npn13G2 of the core that lacks it."""
     lines = []
     in_core = False
     bjt = resistors = 0
     for line in netlist_text.splitlines():
         stripped = line.strip()
-        lowered = stripped.lower()
-        if lowered.startswith(".subckt core "):
+        words = stripped.lower().split()
+        if words[:2] == [".subckt", "core"]:
             in_core = True
-        elif lowered.startswith(".ends") and in_core:
+        elif words[:1] == [".ends"] and in_core:
             in_core = False
-        elif in_core and HEATED_BJT.match(stripped):
-            line = f"{stripped} dtemp={{core_rise}}"
-            bjt += 1
-        elif in_core and HEATED_RESISTOR.match(stripped):
+        elif in_core and "npn13g2" in words[1:6]:
+            line = stripped if "selft=" in stripped.lower() else f"{stripped} selft=0"
+            if words[1] in ("c1", "c2"):
+                line = f"{line} dtemp={{core_rise}}"
+                bjt += 1
+        elif in_core and "rppd" in words[1:5] and words[1:3] != ["vss", "vss"]:
             line = f"{stripped} trise={{core_rise}}"
             resistors += 1
         lines.append(line)
-    if bjt != 36 or resistors == 0:
-        raise BenchError(f"heating reached {bjt} pair units and {resistors} resistors, expected 36 and R1/R2")
+    if bjt != 36 or resistors < CORE_RESISTORS:
+        raise BenchError(f"heating reached {bjt} pair units and {resistors} resistors, "
+                         f"expected 36 and {CORE_RESISTORS}")
     return "\n".join(lines) + "\n"
 
 
-def deck_head(title, header, netlist_copy):
+def deck_head(title, header, netlist):
+    """First lines of a deck: the corner's header, a heatable copy of the netlist, the macro."""
+    text = netlist.read_text()
+    if "core_rise" not in text:
+        copy = Path(os.environ.get("SIGNOFF_DIR", netlist.parent)) / f"{netlist.stem}_heatable.spice"
+        copy.write_text(heated_netlist(text))
+        netlist = copy
     return "\n".join([
         f"* {title}",
         f".include {header}",
-        f".include {netlist_copy}",
+        f".include {netlist}",
         f".include {ROOT / 'ip/bgr.spice'}",
         f".include {ROOT / 'ip/syltrimref.spice'}",
         ".param core_rise=0",

@@ -10,7 +10,7 @@ Ii 0 AO dc 0 ac 0
 Xbias VDD VSS VREF VB NB VCG bias
 Xstartup VDD VSS VREF NB startup
 Xheater VDD VSS VSSH VREF HEAT HC heater
-Xwires VSS VREF VB C1 C2 D1 D2 VCG NB HC TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 HEAT wires
+Xwires VSS VREF D1 D2 VCG NB HEAT wires
 .ends bgr_loop
 
 .subckt syltrimref_loop VDD VSS VSSH VDDD VREF A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 AH

@@ -10,9 +10,7 @@ from syltrimref.procedure import ImplausibleReadings, choose_code
 
 def main():
     header, netlist, folder = bench.signoff_files()
-    copy = folder / "heated_netlist.spice"
-    copy.write_text(bench.heated_netlist(netlist.read_text()))
-    head = bench.deck_head("tempco", header, copy)
+    head = bench.deck_head("tempco", header, netlist)
     hints_off = bench.live_hints(head, folder, heat=0)
     hints_on = bench.live_hints(head, folder, heat=1, start=hints_off)
 

@@ -7,6 +7,6 @@ Xamp VDD VSS D1 D2 VREF VREF NB amp
 Xbias VDD VSS VREF VB NB VCG bias
 Xstartup VDD VSS VREF NB startup
 Xheater VDD VSS VSSH VREF HEAT HC heater
-Xwires VSS VREF VB C1 C2 D1 D2 VCG NB HC TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 HEAT wires
+Xwires VSS VREF D1 D2 VCG NB HEAT wires
 
 .ends bgr

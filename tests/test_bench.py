@@ -27,6 +27,44 @@ def test_heating_reaches_pair_and_ptat_resistors_only():
     assert heaters and not any("core_rise" in line for line in heaters + switches)
 
 
+EXTRACTED = """.subckt core C1 C2 VB VSS VSSH HC TAP1
+X0 e net_1 VSS rppd l=11u w=2u b=0
+X1 VSS VSS VSS rppd l=11u w=2u b=0
+X2 C1 VB e VSS npn13g2 nx=1
+X3 HC HC net_2 VSS npn13g2 nx=1
+X4 VSS VSS VSS VSS npn13g2 nx=1
+X5 t1 TAP1 VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends core
+"""
+
+
+def extracted_core():
+    # 36 pair units and the 89 PTAT resistors under Magic's numbered names
+    lines = EXTRACTED.splitlines()
+    units = [f"X{100 + k} {'C1' if k < 4 else 'C2'} VB e{k} VSS npn13g2 nx=1" for k in range(35)]
+    resistors = [f"X{200 + k} n{k} n{k + 1} VSS rppd l=11u w=2u b=0" for k in range(88)]
+    return "\n".join(lines[:-1] + units + resistors + lines[-1:]) + "\n"
+
+
+def test_heating_finds_the_extracted_devices_by_their_nets():
+    heated = bench.heated_netlist(extracted_core()).splitlines()
+    by_name = {line.split()[0]: line for line in heated if line.startswith("X")}
+    assert by_name["X0"].endswith("trise={core_rise}")
+    assert "core_rise" not in by_name["X1"]
+    assert by_name["X2"].endswith("selft=0 dtemp={core_rise}")
+    assert by_name["X3"].endswith("selft=0") and "core_rise" not in by_name["X3"]
+    assert by_name["X4"].endswith("selft=0") and "core_rise" not in by_name["X4"]
+    assert "core_rise" not in by_name["X5"] and "selft" not in by_name["X5"]
+    assert sum("dtemp={core_rise}" in line for line in heated) == 36
+    assert sum("trise={core_rise}" in line for line in heated) == 89
+
+
+def test_heating_fails_with_a_resistor_short():
+    text = extracted_core().replace("X201 n1 n2 VSS rppd", "X201 VSS VSS VSS rppd")
+    with pytest.raises(bench.BenchError):
+        bench.heated_netlist(text)
+
+
 def test_heating_outside_the_core_is_left_alone():
     text = ".subckt other A B\nXQ1_1 A B 0 0 npn13G2 Nx=1\n.ends other\n" + core_text()
     heated = bench.heated_netlist(text)
