@@ -51,7 +51,9 @@ SETTLE_TIME = 100e-6
 OPTRAN = "optran 1 1 1 100n 500u 0"
 # a mismatch sample's own offset reaches several mV, a slewing loop's 100 mV and more
 BALANCE_V = 20e-3
-HEADROOM_V = 0.1
+# The live state keeps 0.87 V or more across each cascode at every corner, and a false DC
+# solution at slow_cold kept 0.15 to 0.41 V.
+HEADROOM_V = 0.5
 EQUILIBRIUM = ("let balance = v(xip.xbgr.d1)-v(xip.xbgr.d2)\n"
                "let headroom1 = v(xip.xbgr.d1)-v(xip.xbgr.c1)\n"
                "let headroom2 = v(xip.xbgr.d2)-v(xip.xbgr.c2)")
@@ -268,15 +270,35 @@ def walk(start, end, heat=0):
     return lines
 
 
+TEMPERATURES = list(range(-20, 90, 5))
+# largest VREF change between neighbouring points of a sweep; the steepest code moves about
+# 0.5 mV in 5 K, a point on a false solution by tens of mV
+SWEEP_JUMP_V = 2e-3
+
+
+def sweep_point(code, index):
+    tag = f"{code}_{index}"
+    return ["op", "let reading = v(vref)", f'echo "sweep_v{tag} = $&reading"', *equilibrium_lines("sweep_", tag)]
+
+
 def sweep_deck(head, hints):
-    """All codes, heater off, -20 to 85 C in 5 K steps, each sweep from 25 C outward."""
+    """All codes, heater off, -20 to 85 C in 5 K steps, as one chain of operating points.
+
+    ngspice solves the first point of a dc temp sweep afresh, and at slow_cold that point
+    and later ones landed on false solutions. Here every point starts from the one before:
+    the code is stepped at the end of each sweep, and the next code sweeps back the other way."""
     lines = [head, dc_environment(code=7, hints=hints), ".control", OPTRAN, "op"]
     lines += walk(7, 0)
+    for temperature in range(20, -25, -5):
+        lines += [f"option temp={temperature}", "op"]
     for code in range(CODES):
-        lines += set_code(code)
-        saved = "v(vref) v(xip.xbgr.d1)-v(xip.xbgr.d2) v(xip.xbgr.d1)-v(xip.xbgr.c1) v(xip.xbgr.d2)-v(xip.xbgr.c2)"
-        lines += ["op", "dc temp 25 85 5", f"wrdata sweep_up_{code}.txt {saved}",
-                  "dc temp 25 -20 -5", f"wrdata sweep_down_{code}.txt {saved}"]
+        order = list(enumerate(TEMPERATURES))
+        if code % 2:
+            order.reverse()
+        if code:
+            lines += set_code(code)
+        for index, temperature in order:
+            lines += [f"option temp={temperature}", *sweep_point(code, index)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -302,30 +324,18 @@ def trim_deck(head, heat, name, hints, rise=0.0):
     return "\n".join(lines)
 
 
-def read_sweeps(folder):
-    """Temperatures and VREF of every code from the sweep files."""
-    temperatures = None
+def read_sweeps(log_text):
+    """Temperatures and VREF of every code from the sweep's log."""
+    values = readings(log_text, "sweep_")
+    balanced(values)
     table = []
     for code in range(CODES):
-        up_t, (up_v, *up_checks) = measure.read_wrdata(folder / f"sweep_up_{code}.txt", 4)
-        down_t, (down_v, *down_checks) = measure.read_wrdata(folder / f"sweep_down_{code}.txt", 4)
-        worst = max(abs(up_checks[0]).max(), abs(down_checks[0]).max())
-        least = min(min(check.min() for check in up_checks[1:]), min(check.min() for check in down_checks[1:]))
-        if worst > BALANCE_V or least < HEADROOM_V:
-            raise BenchError(f"sweep of code {code} left the live equilibrium: inputs {worst * 1e3:.1f} mV "
-                             f"apart, cascode headroom {least:.2f} V")
-        if abs(up_t[0] - 25) > 1e-9 or abs(down_t[0] - 25) > 1e-9:
-            raise BenchError(f"sweep of code {code} does not start at 25 C")
-        temps = list(down_t[::-1]) + list(up_t[1:])
-        volts = list(down_v[::-1]) + list(up_v[1:])
-        if temperatures is None:
-            temperatures = temps
-        elif temps != temperatures:
-            raise BenchError(f"sweep of code {code} has other temperatures")
+        volts = series(values, f"v{code}_", len(TEMPERATURES))
+        jump = max(abs(after - before) for before, after in zip(volts, volts[1:]))
+        if jump > SWEEP_JUMP_V:
+            raise BenchError(f"sweep of code {code} jumps by {jump * 1e3:.1f} mV between neighbouring points")
         table.append(volts)
-    if temperatures[0] > -20 or temperatures[-1] < 85:
-        raise BenchError("the sweep does not reach both ends of -20 to 85 C")
-    return temperatures, table
+    return list(map(float, TEMPERATURES)), table
 
 
 def print_figures(figures):

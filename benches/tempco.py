@@ -30,8 +30,7 @@ def main():
     v_on = bench.series(values, "on_v")
     bench.balanced(values)
 
-    bench.run(bench.sweep_deck(head, hints_off), folder, "sweep")
-    temperatures, table = bench.read_sweeps(folder)
+    temperatures, table = bench.read_sweeps(bench.run(bench.sweep_deck(head, hints_off), folder, "sweep"))
 
     try:
         result = choose_code(v_off, v_on)
