@@ -16,6 +16,7 @@ READ_PERIODS = 5
 # each reading ends half a us before the next edge, so it spans whole load periods
 READ_GUARD = 0.5e-6
 NORMAL_END = 120e-6
+NORMAL_TEMPERATURES = {"cold": -20, "room": 25, "hot": 85}
 
 
 def clock_edges(fast_steps):
@@ -85,14 +86,14 @@ def trim_pins(code):
     return "\n".join(lines)
 
 
-def transient_deck(head, name, test, code, stop, edges=()):
+def transient_deck(head, name, test, code, stop, edges=(), temperature=25):
     test_rise = FIRST_STEP if test else 1.0
     sources = SOURCES.format(
         test_rise=f"{test_rise:g}", test_rise_end=f"{test_rise + 2e-9:g}",
         clock=clock_source(edges) if edges else "0",
         trim_pins=trim_pins(code), taps=bench.TAPS,
         adc_load=bench.ROOT / "benches/adc_load.inc")
-    return head + ".temp 25\n" + sources + CONTROL.format(saved=SAVED, stop_run=f"{stop + 1e-6:g}", name=name)
+    return head + f".temp {temperature}\n" + sources + CONTROL.format(saved=SAVED, stop_run=f"{stop + 1e-6:g}", name=name)
 
 
 def waveforms(folder, name):
@@ -152,17 +153,24 @@ def main():
         raise BenchError(f"the procedure refused the readings: {error}") from None
     code = result.code
 
-    # normal mode at the chosen code
-    bench.run(transient_deck(head, "normal", False, code, NORMAL_END), folder, "normal")
-    time, wave = waveforms(folder, "normal")
-    vref = measure.period_average(time, wave["vref"], NORMAL_END, PERIOD, 20)
-    vce = max(vce, largest_vce(wave))
+    # normal mode at the chosen code, at 25 C and at both ends of the range
+    normal = {}
+    bench.run_all({f"normal_{name}": transient_deck(head, f"normal_{name}", False, code, NORMAL_END,
+                                                      temperature=temperature)
+                   for name, temperature in NORMAL_TEMPERATURES.items()}, folder)
+    for name in NORMAL_TEMPERATURES:
+        time, wave = waveforms(folder, f"normal_{name}")
+        normal[name] = measure.period_average(time, wave["vref"], NORMAL_END, PERIOD, 20)
+        vce = max(vce, largest_vce(wave))
+    vref = normal["room"]
 
-    # best code of the DC sweep
+    # best code of the DC sweep, and each transient reading against DC at its code and temperature
     temperatures, table = bench.read_sweeps(logs["sweep"])
     best, _ = measure.best_code(temperatures, table)
     room = temperatures.index(25.0)
-    gap = max(abs(v_off[k] - table[k][room]) for k in range(16))
+    sequence_gap = max(abs(v_off[k] - table[k][room]) for k in range(16))
+    gaps = {name: abs(normal[name] - table[code][temperatures.index(float(temperature))])
+            for name, temperature in NORMAL_TEMPERATURES.items()}
 
     bench.print_figures({
         "code": code,
@@ -172,7 +180,11 @@ def main():
         "heater_mw": sequence_power_mw,
         "heater_dc_mw": power_mw,
         "vce_max_v": vce,
-        "dc_gap_uv": 1e6 * gap,
+        "dc_gap_uv": 1e6 * max(sequence_gap, *gaps.values()),
+        "dc_gap_sequence_uv": 1e6 * sequence_gap,
+        "dc_gap_cold_uv": 1e6 * gaps["cold"],
+        "dc_gap_room_uv": 1e6 * gaps["room"],
+        "dc_gap_hot_uv": 1e6 * gaps["hot"],
         "outside": int(result.outside),
     })
 

@@ -99,3 +99,61 @@ Second review
        2 MHz, so the input pair was degenerated and Cc and its twin reduced to 4 pF (see the
        design notes).
      - ``psrr`` and ``phase_margin`` rows, and the loop bench's ``gm_db`` figure.
+
+Review of the first cut
+-----------------------
+
+The netlists, benches and notes of the first cut were read against the limits of the ranges and
+against mode changes, and each finding was checked by a run on a scratch copy where a run could
+settle it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At slow_cold the tempco and testmode sweeps landed on VREF = 1.6 to 1.86 V with both
+       cascodes pinched and the inputs balanced, and at ff, 2.7 V, 85 C on points from 0.66 to
+       1.72 V.
+     - moderate
+     - VREF forced through its whole range at every corner and at the crossings crosses zero
+       once, at the live value, so these were DC points that are not solutions. The temperature
+       sweep is now a chain of operating points, each from the last, and a reading needs 0.5 V
+       across each cascode and no jump over 2 mV between neighbouring 5 K points.
+     - ``tempco`` and ``testmode`` rows at slow_cold; ``startup`` rows for a hot plug, supply
+       steps, a brown-out to 1.5 V and a start from VREF = 2.0 V.
+   * - The start-up detector lost to its pull-up at ss, 3.6 V, -20 C, so the injector fed VREF
+       in the live state.
+     - serious
+     - The detector is four units of the bias diode.
+     - ``startup_injector_off`` row at every corner (injector current in the live state), and
+       the crossing runs in ``doc/crossings.rst``.
+   * - The heater driver's PMOS dissipated 3.0 to 5.5 mW beside 1.5 mW in the heaters, outside
+       the pair's centroid.
+     - serious
+     - The heaters are stacked two high, which halves the current for the same power. The
+       driver dissipates 0.85 mW at 2.7 V and 1.96 mW at 3.6 V fast. It is placed on an axis of
+       the pair, 120 um from its centre, where the heating map gives 0.75 mK between Q1 and Q2.
+     - ``tests/test_layout.py`` (the map with the driver at 1.7 mW); the tempco run with the
+       map's rises is not built yet (pending).
+   * - The loop's gain margin at fast_hot was 9.5 dB, below the project's 10 dB.
+     - moderate
+     - See the amplifier's note in ``doc/design_notes.rst``.
+     - ``gain_margin`` row at every corner.
+   * - The heater driver is a feedback amplifier with no stability bench.
+     - moderate
+     - A 2 pF capacitor on its amplifier's output. The VREF filter stays, because it damps VREF
+       near 2 MHz.
+     - ``heater_phase_margin`` and ``heater_settling`` rows at every corner.
+   * - The transient reading sat 920 uV above the DC value at the same code.
+     - moderate
+     - The class-A output stage rectifies the sampling load's 40 mV ripple (see the design
+       notes).
+     - ``dc_gap`` row, printed at -20, 25 and 85 C.
+   * - testmode took 612 s a corner against 480 s.
+     - moderate
+     - See ``testmode_time`` in ``signoff/pending``.
+     - The bench times in the README.
