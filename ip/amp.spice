@@ -41,16 +41,21 @@ XM4C X VPC S4 VDD sg13_hv_pmos w=4u l=1u
 XMPB VPC VPC VDD VDD sg13_hv_pmos w=2u l=8u
 XMNB VPC NB VSS VSS sg13_hv_nmos w=4u l=2u
 
-* output stage, weak inversion for gm at 6 uA
+* output stage, class A
+* M7 sinks four units of the bias diode (3.5 uA), so M6 stands at about 8 uA.
+* The rectified sampling ripple falls with M6's standing current.
 XM6 OUT X VDD VDD sg13_hv_pmos w=20u l=1u
-XM7 OUT NB VSS VSS sg13_hv_nmos w=8u l=2u
+XM7 OUT NB VSS VSS sg13_hv_nmos w=16u l=2u
 
 * compensation into the cascode source, and its twin on the diode side
 * so that supply ripple on S3 and S4 cancels in the mirror
-XCC OUT S4 cap_cmim w=51.6u l=51.6u
-XCM S3 VSS cap_cmim w=51.6u l=51.6u
+* Cc is only 1.5 pF so that the inner loop through Cc stays slow against the
+* 1 MHz sampling load. A faster one refills VREF in short bursts, which M6
+* rectifies (see the design notes).
+XCC OUT S4 cap_cmim w=31.6u l=31.6u
+XCM S3 VSS cap_cmim w=31.6u l=31.6u
 
-* load capacitor on VREF
-XCL CL VSS cap_cmim w=258u l=258u
+* load capacitor on VREF, 200 pF, halves the sampling step and slows the inner loop
+XCL CL VSS cap_cmim w=365u l=365u
 
 .ends amp
