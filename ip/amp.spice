@@ -42,7 +42,7 @@ XMPB VPC VPC VDD VDD sg13_hv_pmos w=2u l=8u
 XMNB VPC NB VSS VSS sg13_hv_nmos w=4u l=2u
 
 * output stage, class A
-* M7 sinks four units of the bias diode (3.5 uA), so M6 stands at about 8 uA.
+* M7 sinks four units of the bias diode (3.6 uA), so M6 stands at 8.1 uA at tt.
 * The rectified sampling ripple falls with M6's standing current.
 XM6 OUT X VDD VDD sg13_hv_pmos w=20u l=1u
 XM7 OUT NB VSS VSS sg13_hv_nmos w=16u l=2u
