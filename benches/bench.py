@@ -274,31 +274,40 @@ TEMPERATURES = list(range(-20, 90, 5))
 # largest VREF change between neighbouring points of a sweep; the steepest code moves about
 # 0.5 mV in 5 K, a point on a false solution by tens of mV
 SWEEP_JUMP_V = 2e-3
-
-
-def sweep_point(code, index):
-    tag = f"{code}_{index}"
-    return ["op", "let reading = v(vref)", f'echo "sweep_v{tag} = $&reading"', *equilibrium_lines("sweep_", tag)]
+SWEEP_SAVED = ("v(vref) v(xip.xbgr.d1)-v(xip.xbgr.d2) v(xip.xbgr.d1)-v(xip.xbgr.c1) "
+               "v(xip.xbgr.d2)-v(xip.xbgr.c2)")
 
 
 def sweep_deck(head, hints):
-    """All codes, heater off, -20 to 85 C in 5 K steps, as one chain of operating points.
-
-    ngspice solves the first point of a dc temp sweep afresh, and at slow_cold that point
-    and later ones landed on false solutions. Here every point starts from the one before:
-    the code is stepped at the end of each sweep, and the next code sweeps back the other way."""
+    """All codes, heater off, -20 to 85 C in 5 K steps, each sweep from 25 C outward."""
     lines = [head, dc_environment(code=7, hints=hints), ".control", OPTRAN, "op"]
     lines += walk(7, 0)
-    for temperature in range(20, -25, -5):
-        lines += [f"option temp={temperature}", "op"]
     for code in range(CODES):
-        order = list(enumerate(TEMPERATURES))
-        if code % 2:
-            order.reverse()
-        if code:
-            lines += set_code(code)
-        for index, temperature in order:
-            lines += [f"option temp={temperature}", *sweep_point(code, index)]
+        lines += set_code(code)
+        lines += ["op", "dc temp 25 85 5", f"wrdata sweep_up_{code}.txt {SWEEP_SAVED}",
+                  "dc temp 25 -20 -5", f"wrdata sweep_down_{code}.txt {SWEEP_SAVED}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def chain_deck(head, hints, codes):
+    """The given codes as chains of operating points, each temperature from the one before.
+
+    ngspice solves the first point of a dc temp sweep afresh, and at slow_cold some sweeps
+    landed on points that are not solutions of the circuit. A chain does not, but each of its
+    points costs an op, so only the codes whose sweep failed are run this way."""
+    lines = [head, dc_environment(code=7, hints=hints), ".control", OPTRAN, "op"]
+    position = 7
+    for code in codes:
+        lines += walk(position, code)
+        position = code
+        for temperature in range(20, -25, -5):
+            lines += [f"option temp={temperature}", "op"]
+        for index, temperature in enumerate(TEMPERATURES):
+            tag = f"{code}_{index}"
+            lines += [f"option temp={temperature}", "op", "let reading = v(vref)",
+                      f'echo "chain_v{tag} = $&reading"', *equilibrium_lines("chain_", tag)]
+        lines += ["option temp=25", "op"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -324,18 +333,66 @@ def trim_deck(head, heat, name, hints, rise=0.0):
     return "\n".join(lines)
 
 
-def read_sweeps(log_text):
-    """Temperatures and VREF of every code from the sweep's log."""
-    values = readings(log_text, "sweep_")
-    balanced(values)
-    table = []
+def sweep_fault(temperatures, volts, balance, headroom):
+    """Why one code's sweep is not the live state, or None."""
+    if temperatures != list(map(float, TEMPERATURES)):
+        return f"temperatures {temperatures}"
+    worst = max(abs(value) for value in balance)
+    least = min(headroom)
+    jump = max(abs(after - before) for before, after in zip(volts, volts[1:]))
+    if worst > BALANCE_V or least < HEADROOM_V or jump > SWEEP_JUMP_V:
+        return (f"inputs {worst * 1e3:.1f} mV apart, cascode headroom {least:.2f} V, "
+                f"jump {jump * 1e3:.1f} mV between neighbouring points")
+    return None
+
+
+def read_sweeps(folder):
+    """VREF of every code from the sweep files, and the codes whose sweep is not the live state."""
+    table, faults = {}, {}
     for code in range(CODES):
+        up_t, (up_v, up_balance, *up_headroom) = measure.read_wrdata(folder / f"sweep_up_{code}.txt", 4)
+        down_t, (down_v, down_balance, *down_headroom) = measure.read_wrdata(folder / f"sweep_down_{code}.txt", 4)
+        temperatures = [float(value) for value in list(down_t[::-1]) + list(up_t[1:])]
+        volts = list(down_v[::-1]) + list(up_v[1:])
+        fault = sweep_fault(temperatures, volts, list(up_balance) + list(down_balance),
+                            [value for check in up_headroom + down_headroom for value in check])
+        if fault:
+            faults[code] = fault
+        else:
+            table[code] = volts
+    return table, faults
+
+
+def read_chain(log_text, codes):
+    """VREF of the chained codes from the chain deck's log; raises if any left the live state."""
+    values = readings(log_text, "chain_")
+    table = {}
+    for code in codes:
         volts = series(values, f"v{code}_", len(TEMPERATURES))
-        jump = max(abs(after - before) for before, after in zip(volts, volts[1:]))
-        if jump > SWEEP_JUMP_V:
-            raise BenchError(f"sweep of code {code} jumps by {jump * 1e3:.1f} mV between neighbouring points")
-        table.append(volts)
-    return list(map(float, TEMPERATURES)), table
+        tags = [f"{code}_{index}" for index in range(len(TEMPERATURES))]
+        try:
+            balance = [values[f"balance{tag}"] for tag in tags]
+            headroom = [values[f"headroom{side}_{tag}"] for tag in tags for side in (1, 2)]
+        except KeyError as missing:
+            raise BenchError(f"the chain of code {code} echoed no {missing.args[0]}") from None
+        fault = sweep_fault(list(map(float, TEMPERATURES)), volts, balance, headroom)
+        if fault:
+            raise BenchError(f"code {code} left the live equilibrium in its chain too: {fault}")
+        table[code] = volts
+    return table
+
+
+def temperature_table(head, hints, folder):
+    """VREF of every code over -20 to 85 C: the sweeps, and a chain for each code they fail.
+
+    The sweep deck must have run in folder."""
+    table, faults = read_sweeps(folder)
+    if faults:
+        codes = sorted(faults)
+        print(f"# sweeps of codes {codes} left the live state ({faults[codes[0]]}); "
+              "they are run again as chains of operating points", file=sys.stderr)
+        table.update(read_chain(run(chain_deck(head, hints, codes), folder, "chain"), codes))
+    return list(map(float, TEMPERATURES)), [table[code] for code in range(CODES)]
 
 
 def print_figures(figures):

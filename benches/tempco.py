@@ -30,7 +30,8 @@ def main():
     v_on = bench.series(values, "on_v")
     bench.balanced(values)
 
-    temperatures, table = bench.read_sweeps(bench.run(bench.sweep_deck(head, hints_off), folder, "sweep"))
+    bench.run(bench.sweep_deck(head, hints_off), folder, "sweep")
+    temperatures, table = bench.temperature_table(head, hints_off, folder)
 
     try:
         result = choose_code(v_off, v_on)

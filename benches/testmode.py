@@ -131,7 +131,7 @@ def main():
     heated_head = head.replace(".param core_rise=0", f".param core_rise={rise:.6g}")
     unheated_edges = clock_edges(0)
     heated_edges = clock_edges(16)
-    logs = bench.run_all({
+    bench.run_all({
         "unheated": transient_deck(head, "unheated", True, 0, unheated_edges[15], unheated_edges[:16]),
         "heated": transient_deck(heated_head, "heated", True, 0, heated_edges[31], heated_edges),
         "sweep": bench.sweep_deck(head, hints_off),
@@ -165,7 +165,7 @@ def main():
     vref = normal["room"]
 
     # best code of the DC sweep, and each transient reading against DC at its code and temperature
-    temperatures, table = bench.read_sweeps(logs["sweep"])
+    temperatures, table = bench.temperature_table(head, hints_off, folder)
     best, _ = measure.best_code(temperatures, table)
     room = temperatures.index(25.0)
     sequence_gap = max(abs(v_off[k] - table[k][room]) for k in range(16))

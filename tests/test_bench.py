@@ -115,3 +115,51 @@ def test_equilibrium_check_passes_the_live_loop_and_refuses_slewing_or_latched_o
     for missing in ({"live": 1.2}, {"balance0": 1e-3}):
         with pytest.raises(bench.BenchError):
             bench.balanced(missing)
+
+
+# sweep guards
+
+TEMPERATURES = [float(value) for value in bench.TEMPERATURES]
+LIVE = [1.2 + 1e-5 * index for index in range(len(TEMPERATURES))]
+
+
+def test_a_live_sweep_passes():
+    assert bench.sweep_fault(TEMPERATURES, LIVE, [1e-3] * 22, [0.9] * 44) is None
+
+
+@pytest.mark.parametrize("where", [0, 10, 21])
+def test_a_jump_anywhere_fails(where):
+    volts = list(LIVE)
+    volts[where] += 5e-3
+    assert "jump" in bench.sweep_fault(TEMPERATURES, volts, [1e-3] * 22, [0.9] * 44)
+
+
+def test_a_jump_just_inside_the_bound_passes():
+    volts = [1.2 + 1.9e-3 * (index % 2) for index in range(22)]
+    assert bench.sweep_fault(TEMPERATURES, volts, [1e-3] * 22, [0.9] * 44) is None
+
+
+@pytest.mark.parametrize("balance", [[25e-3] + [0.0] * 21, [0.0] * 21 + [-25e-3]])
+def test_unbalanced_inputs_fail_either_sign_and_end(balance):
+    assert bench.sweep_fault(TEMPERATURES, LIVE, balance, [0.9] * 44) is not None
+
+
+@pytest.mark.parametrize("headroom", [[0.3] + [0.9] * 43, [0.9] * 43 + [0.3]])
+def test_pinched_cascodes_fail(headroom):
+    assert bench.sweep_fault(TEMPERATURES, LIVE, [0.0] * 22, headroom) is not None
+
+
+def test_other_temperatures_fail():
+    assert bench.sweep_fault(TEMPERATURES[::-1], LIVE, [0.0] * 22, [0.9] * 44) is not None
+
+
+def test_chain_readings_are_parsed_and_judged():
+    lines = []
+    for index, volts in enumerate(LIVE):
+        lines += [f"chain_v3_{index} = {volts}", f"chain_balance3_{index} = 0.001",
+                  f"chain_headroom1_3_{index} = 0.9", f"chain_headroom2_3_{index} = 0.8"]
+    assert bench.read_chain("\n".join(lines), [3]) == {3: LIVE}
+    with pytest.raises(bench.BenchError):
+        bench.read_chain("\n".join(line.replace("0.8", "0.2") for line in lines), [3])
+    with pytest.raises(bench.BenchError):
+        bench.read_chain("\n".join(lines[4:]), [3])
