@@ -20,6 +20,7 @@ THERMAL_RESISTANCE_K_PER_MW = 10.0
 # R1, R2 above the taps and the trim segments
 CORE_RESISTORS = 18 + 56 + 15
 
+# print rather than echo for VREF, because echo keeps six digits (10 uV)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 TAPS = " ".join(f"a{code}" for code in range(1, CODES))
 
@@ -305,15 +306,15 @@ def chain_deck(head, hints, codes):
             lines += [f"option temp={temperature}", "op"]
         for index, temperature in enumerate(TEMPERATURES):
             tag = f"{code}_{index}"
-            lines += [f"option temp={temperature}", "op", "let reading = v(vref)",
-                      f'echo "chain_v{tag} = $&reading"', *equilibrium_lines("chain_", tag)]
+            lines += [f"option temp={temperature}", "op", f"let chain_v{tag} = v(vref)",
+                      f"print chain_v{tag}", *equilibrium_lines("chain_", tag)]
         lines += ["option temp=25", "op"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def reading_lines(name, code):
-    return ["op", "let reading = v(vref)", f'echo "trim_{name}_v{code} = $&reading"',
+    return ["op", f"let trim_{name}_v{code} = v(vref)", f"print trim_{name}_v{code}",
             "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "trim_{name}_mw{code} = $&power"',
             *equilibrium_lines("trim_", code)]
 
