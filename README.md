@@ -4,8 +4,8 @@ syltrimref is a 1.200 V bandgap voltage reference for a wearable biosignal chip,
 It runs from a 2.7 to 3.6 V battery over -20 to 85 C and is trimmed once, at 25 C, without an
 oven. A Brokaw core of npn13G2 devices (Q1 four units, Q2 32 units) sets VB, a two-stage error
 amplifier drives VREF, and a divider feeds VB = 0.870 VREF back to the bases. A 16-position
-switched rppd array in R2 sets the PTAT slope. Eight npn13G2 heaters beside the pair, driven with
-about 1.8 mA, warm the pair and R1/R2 by about 15 K. In test mode the sequencer steps the codes
+switched rppd array in R2 sets the PTAT slope. Eight npn13G2 heaters beside the pair, stacked two
+high and driven with about 0.9 mA, warm the pair and R1/R2 by about 15 K. In test mode the sequencer steps the codes
 with the heater off and then on, and the code whose VREF does not move under heating has its
 curvature peak near 32.5 C, the middle of the range.
 
@@ -17,7 +17,7 @@ curvature peak near 32.5 C, the middle of the range.
        │ MC1   MC2 hv │ Miller       │ currents (NB)│ the bias     │      │
        │ cascodes     │      OUT ────┼── VREF ──────┼── flows      │      │
  ┌─────┴──────────────┴──────────────┴────┴─VB─────┴──────────────┴──────┴─────┐
- │ core: Q1, Q2, R1, tapped R2 with 15 lv NMOS tap switches, 8 heaters on VSSH  │
+ │ core: Q1, Q2, R1, tapped R2 with 15 lv NMOS tap switches, 4 x 2 heaters, VSSH│
  └──────────────────────────────────────────────────────────────────────────────┘
  TCLK RSTN TEST TRIM[3:0] ──► trimseq (SystemVerilog, VDDD) ──► sg13g2_buf_1 ──► TAP[15:1], HEAT
 ```
@@ -69,15 +69,17 @@ and the tests (pytest, then `signoff run` on every configuration in `signoff/`) 
 
     make test
 
-Both install the Python packages they need (`requirements.txt`) and build the sequencer for
-d_cosim first. CI runs `.ci/run`, which installs `make` and then calls `make test`. The bench
-`loop` can also be run with its break moved, outside CI, by `make loop-crosscheck`.
+Both install the Python packages they need (`requirements.txt`), build the sequencer for
+d_cosim and draw the core (`make layout`, which writes `build/gds/core.gds`) first. CI runs
+`.ci/run`, which installs `make` and then calls `make test`. The bench `loop` can also be run
+with its break moved, outside CI, by `make loop-crosscheck`.
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, scipy and pytest,
-the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the
-machine. `signoff run` prints one verdict on its last line. Only SIGNOFF PASS is signed off.
+a Python with KLayout's `klayout.db` module (`PYTHON_EXE`), Magic and netgen (which `signoff`
+runs for extraction and LVS), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off
+command installed on the machine. `signoff run` prints one verdict on its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
@@ -89,5 +91,6 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `benches/` | the ngspice deck and the Python command benches that signoff runs, and one block bench (`benches/blocks/`) |
 | `python/syltrimref/` | the trim procedure and the measurements |
 | `tests/` | pytest cases; inputs written here go in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `layout/` | the klayout.db script that draws the core |
+| `signoff/` | the configurations (`syltrimref.toml` for the whole IP, `core.toml` for the drawn core), the locked limits and the pending list |
+| `doc/` | design review, design notes and the core's layout |
