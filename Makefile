@@ -7,7 +7,7 @@ CONFIG   := signoff/syltrimref.toml
 
 RTL_SOURCES := rtl/trimseq.sv
 
-.PHONY: rtl layout setup typical test loop-crosscheck clean
+.PHONY: rtl layout setup typical test loop-crosscheck crossings clean
 
 rtl: $(BUILD)/rtl/trimseq.vvp
 
@@ -41,6 +41,22 @@ test: setup rtl layout
 loop-crosscheck: setup
 	LOOP_BREAK=base $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/signoff/loop_base
 	LOOP_BREAK=gate $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/signoff/loop_gate
+
+# The short benches once at the crossings, outside CI, two runs at a time
+CROSSINGS_CONFIG  := benches/crossings.toml
+CROSSINGS_CORNERS := ff_bcs_2v7_85 ss_wcs_3v6_m20 ss_bcs_3v0_25 ff_wcs_3v0_25 \
+                     sf_3v6_m20 fs_3v6_m20 sf_2v7_85 fs_2v7_85
+CROSSINGS_BENCHES := startup loop heaterloop psrr
+CROSSINGS_RUNS    := $(foreach corner,$(CROSSINGS_CORNERS),$(addprefix $(corner):,$(CROSSINGS_BENCHES))) \
+                     ss_bcs_3v0_25:supply ff_wcs_3v0_25:supply
+
+crossings: setup layout
+	@mkdir -p $(BUILD)/crossings
+	@printf '%s\n' $(CROSSINGS_RUNS) | xargs -P 2 -I RUN sh -c \
+	  'corner=$${0%%:*}; bench=$${0#*:}; \
+	   $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --out $(BUILD)/crossings/$${corner}_$$bench \
+	     > $(BUILD)/crossings/$${corner}_$$bench.log 2>&1; \
+	   echo "$$corner $$bench exit $$?"' RUN
 
 clean:
 	rm -rf $(BUILD)
