@@ -24,39 +24,42 @@ curvature peak near 32.5 C, the middle of the range.
 
 ## Results
 
-Every figure is from the transistor schematic, because no block is drawn yet. All of them come
-from `bash .ci/run` in a clean clone of commit f2fe63e on 2026-12-23 (`signoff run
-signoff/syltrimref.toml`, whose table is `build/signoff/syltrimref/spec/table.md`). An earlier
-run of commit b874566 gave the same figures, and the commits after f2fe63e change comments and
-documents only. A dash is a
-run that gave no figure. Every row not met, and every part not built, is listed in
-`signoff/pending`.
+Every figure below comes from the transistor schematic. The core is drawn and passes DRC, LVS and
+its own balance rows (`signoff run signoff/core.toml`, SIGNOFF PASS), but the whole IP is not yet
+simulated with the extracted core (see `extracted_core` in `signoff/pending`). All figures come
+from `bash .ci/run` in a clean clone of commit 0781f9e on 2026-12-23, with an empty HOME (`signoff
+run signoff/syltrimref.toml`, whose table is `build/signoff/syltrimref/spec/table.md`). The commits
+after it change documents, the crossing configuration outside `signoff/` and the `crossings`
+target only. Every row not met, and every part not built, is listed in `signoff/pending`.
 
 | figure | bench | tt | slow_cold | fast_hot | specification |
 |---|---|---|---|---|---|
-| tempco after the procedure's code | tempco | 6.06 ppm/C | - | 8.62 ppm/C | 35 ppm/C |
-| tempco, 30 mismatch seeds at tt, worst | tempco | 17.6 ppm/C | | | 60 ppm/C |
-| procedure's code and best code | tempco | 7 and 7 | - | 6 and 6 | |
-| code error in test mode | testmode | 0 | - | 0 | 1 code |
-| VREF read in normal mode at the code found | testmode | 1.1990 V | - | 1.2017 V | 1.194 to 1.206 V at tt, 1.188 to 1.212 V |
-| heater power | testmode | 1.506 mW | - | 1.657 mW | 1.5 mW within 15 % (stretch) |
-| largest npn13G2 VCE | testmode | 0.82 V | - | 0.82 V | 1.3 V |
-| transient reading against DC | testmode | 920 uV | - | 583 uV | 100 uV (project row, unmet) |
-| heater-on coupling without heating | tempco | 10 uV | - | 20 uV | 30 uV (project row) |
-| PSRR at 1 kHz, worst of codes 0 and 15 | psrr | 71.0 dB | 68.3 dB | 75.2 dB | 50 dB |
-| phase margin, worst of codes 0 and 15 | loop | 93.6 deg | 93.8 deg | 92.9 deg | 55 deg |
-| gain margin, worst of codes 0 and 15 | loop | 28.9 dB | 27.2 dB | 9.5 dB | 10 dB (project row, unmet) |
-| start-up error 50 us after the supply ramp | startup | 0.07 % | 0.12 % | 0.09 % | 1 % |
-| start-up error 50 us after a late VDDD | startup | 0.07 % | 0.11 % | 0.08 % | 1 % (project row) |
-| supply current, heater off, sampling load running | supply | 15.8 uA | | | 40 uA at tt |
+| tempco after the procedure's code | tempco | 6.16 ppm/C | 5.59 ppm/C | 8.51 ppm/C | 35 ppm/C |
+| tempco, 30 mismatch seeds at tt, worst | tempco | 17.5 ppm/C | | | 60 ppm/C |
+| procedure's code and best code | tempco, testmode | 7 and 7 | 8 and 8 | 6 and 6 | |
+| code error in test mode | testmode | 0 | 0 | 0 | 1 code |
+| VREF read in normal mode at the code found | testmode | 1.1982 V | 1.1978 V | 1.2011 V | 1.194 to 1.206 V at tt, 1.188 to 1.212 V |
+| heater power | testmode | 1.492 mW | 1.374 mW | 1.644 mW | 1.5 mW within 15 % (stretch) |
+| largest npn13G2 VCE, pair and each heater | testmode | 0.844 V | 0.843 V | 0.851 V | 1.3 V |
+| transient reading against DC, worst of 25 C sequence and -20, 25, 85 C | testmode | 40.7 uV | 27.0 uV | 63.5 uV | 100 uV (project row) |
+| heater-on coupling without heating | tempco | 9.8 uV | 31.9 uV | 14.3 uV | 30 uV (project row, unmet) |
+| PSRR at 1 kHz, worst of codes 0 and 15 | psrr | 71.5 dB | 68.8 dB | 75.7 dB | 50 dB |
+| phase margin, worst of codes 0 and 15 | loop | 79.9 deg | 82.9 deg | 75.3 deg | 55 deg |
+| gain margin, worst of codes 0 and 15 | loop | 19.7 dB | 19.4 dB | 20.1 dB | 10 dB (project row) |
+| heater driver's phase margin | heaterloop | 75.3 deg | 74.6 deg | 76.7 deg | 55 deg (project row) |
+| heater power settled to 1 % after HEAT | heaterloop | 0.49 us | 0.66 us | 0.37 us | 5 us (project row) |
+| start-up error 50 us after the supply ramp | startup | 0.0008 % | 0.0008 % | 0.0025 % | 1 % |
+| worst of the other start-up cases (late VDDD, hot plug, supply steps, brown-out, start from 2.0 V) | startup | 0.020 % | 0.0052 % | 0.0062 % | 1 % (project rows) |
+| start-up injector current in the live state | startup | 2e-29 uA | 1e-35 uA | 1e-23 uA | 0.1 uA (project row) |
+| supply current, heater off, sampling load running | supply | 17.5 uA | | | 40 uA at tt |
 
-At slow_cold the tempco and testmode benches stop, because their DC sweeps reach a second,
-latched state of the loop and the benches refuse it (see `doc/design_notes.rst`).
+In that run the benches took, at tt, slow_cold and fast_hot: testmode 647, 641 and 662 s, tempco
+83, 86 and 236 s, startup 281, 263 and 349 s, loop 53, 46 and 259 s, psrr 18, 18 and 302 s,
+heaterloop 57, 60 and 54 s, and supply 113 s (tt only). They ran side by side on 8 cores with the
+30 mismatch samples of tempco, and the whole of `.ci/run` took 16 min 22 s.
 
-In the run of f2fe63e the benches took, at tt, slow_cold and fast_hot: testmode 612, 609 and
-635 s, tempco 61, 343 and 237 s, startup 222, 243 and 255 s, loop 39, 68 and 208 s, and psrr 21,
-55 and 248 s. They ran side by side on 8 cores, with the 30 mismatch samples of tempco, and the
-whole check took 949 s.
+The crossing corners (fast and hot at low supply, passives against transistors, and others) are
+run outside CI by `make crossings` and recorded in `doc/crossings.rst`.
 
 ## Commands
 
