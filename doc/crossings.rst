@@ -5,8 +5,8 @@ CI judges the reference at three corners (tt, slow_cold and fast_hot), but the
 specification's ranges of 2.7 to 3.6 V and -20 to 85 C also allow corners that cross supply,
 temperature, MOS and passive models against each other. We ran the short benches once at eight
 such crossings, outside CI, two runs at a time. ``make crossings`` runs the same list from the
-configuration ``benches/crossings.toml``. Every bench simulates the drawn core's extraction with the other blocks on their schematics, and
-the limits are the specification's and the project's own rows, unchanged.
+configuration ``benches/crossings.toml``. Every bench simulates the schematic, like the main
+configuration, and the limits are the specification's and the project's own rows, unchanged.
 
 Corners
 -------
@@ -33,64 +33,32 @@ already runs, so it was not run again here.
 Results
 -------
 
-Run at commit 28d5ea6 on 2026-12-23. Each figure is the worse of codes 0 and 15 (loop, psrr),
-or of the seven start-up cases, whose worst was the hot plug everywhere but ff_wcs_3v0_25.
+Run on 2026-12-23 on the circuits of commit 0781f9e (the amplifier with 1.5 pF of Cc and 200 pF on
+VREF), six runs at a time. Each figure is the worse of codes 0 and 15 (loop, psrr), or of the seven
+start-up cases.
 
-================  ==========  ==================================================  ===========
-Crossing          Bench       Figures                                             Rows
-================  ==========  ==================================================  ===========
-ff_bcs_2v7_85     psrr        67.2 dB                                             met
-ff_bcs_2v7_85     loop        PM 93.0 deg, GM 10.25 dB                            met
-ff_bcs_2v7_85     startup     ramp 0.082 %, worst case 0.086 %                    met
-ff_bcs_2v7_85     heaterloop  PM 76.8 deg, settling 0.37 us                       met
-ss_wcs_3v6_m20    psrr        75.5 dB                                             met
-ss_wcs_3v6_m20    loop        PM 93.7 deg, GM 31.1 dB                             met
-ss_wcs_3v6_m20    startup     ramp 0.106 %, worst case 0.121 %                    met
-ss_wcs_3v6_m20    heaterloop  PM 74.5 deg, settling 0.65 us                       met
-ss_bcs_3v0_25     psrr        53.8 dB                                             met
-ss_bcs_3v0_25     loop        PM 93.5 deg, GM 7.92 dB (8.81 dB at code 0)         **GM missed**
-ss_bcs_3v0_25     startup     ramp 0.049 %, worst case 0.064 %                    met
-ss_bcs_3v0_25     heaterloop  PM 77.0 deg, settling 0.51 us                       met
-ss_bcs_3v0_25     supply      16.2 uA                                             no row
-ff_wcs_3v0_25     psrr        72.2 dB                                             met
-ff_wcs_3v0_25     loop        PM 93.5 deg, GM 34.2 dB                             met
-ff_wcs_3v0_25     startup     ramp 0.113 %, worst case 0.113 %                    met
-ff_wcs_3v0_25     heaterloop  PM 73.5 deg, settling 0.45 us                       met
-ff_wcs_3v0_25     supply      15.6 uA                                             no row
-sf_3v6_m20        psrr        77.2 dB                                             met
-sf_3v6_m20        loop        PM 93.4 deg, GM 30.2 dB                             met
-sf_3v6_m20        startup     ramp 0.054 %, worst case 0.064 %                    met
-sf_3v6_m20        heaterloop  PM 74.1 deg, settling 0.51 us                       met
-fs_3v6_m20        psrr        71.8 dB                                             met
-fs_3v6_m20        loop        PM 93.3 deg, GM 29.6 dB                             met
-fs_3v6_m20        startup     ramp 0.057 %, worst case 0.064 %                    met
-fs_3v6_m20        heaterloop  PM 73.0 deg, settling 0.47 us                       met
-sf_2v7_85         psrr        72.4 dB                                             met
-sf_2v7_85         loop        PM 93.6 deg, GM 10.31 dB                            met
-sf_2v7_85         startup     ramp 0.068 %, worst case 0.086 %                    met
-sf_2v7_85         heaterloop  PM 77.9 deg, settling 0.49 us                       met
-fs_2v7_85         psrr        64.1 dB                                             met
-fs_2v7_85         loop        PM 93.6 deg, GM 9.39 dB (10.22 dB at code 0)        **GM missed**
-fs_2v7_85         startup     ramp 0.069 %, worst case 0.081 %                    met
-fs_2v7_85         heaterloop  PM 77.1 deg, settling 0.46 us                       met
-================  ==========  ==================================================  ===========
+================  ===========  ========  ============  ===========  =================  ============
+Crossing          psrr         loop PM   loop GM       start-up     heater PM, settle  Rows
+================  ===========  ========  ============  ===========  =================  ============
+ff_bcs_2v7_85     67.3 dB      75.9 deg  20.1 dB       0.0036 %     76.8 deg, 0.37 us  met
+ss_wcs_3v6_m20    76.4 dB      82.5 deg  19.4 dB       0.0009 %     74.5 deg, 0.65 us  met
+ss_bcs_3v0_25     69.7 dB      78.0 deg  18.8 dB       0.0053 %     77.0 deg, 0.51 us  met
+ff_wcs_3v0_25     72.8 dB      81.3 deg  20.4 dB       0.019 %      73.5 deg, 0.45 us  met
+sf_3v6_m20        78.2 dB      80.3 deg  19.5 dB       0.0035 %     74.1 deg, 0.51 us  met
+fs_3v6_m20        72.3 dB      80.0 deg  19.7 dB       0.0009 %     73.0 deg, 0.47 us  met
+sf_2v7_85         73.0 dB      79.3 deg  19.8 dB       0.0097 %     77.9 deg, 0.49 us  met
+fs_2v7_85         64.3 dB      79.1 deg  19.9 dB       0.020 %      77.1 deg, 0.46 us  met
+================  ===========  ========  ============  ===========  =================  ============
 
 The limits are 50 dB for psrr, 55 deg for both phase margins, 10 dB for the gain margin, 1 % for
 every start-up case, 0.1 uA for the injector in the live state and 5 us for the heater's
-settling. The injector current in the live state was 1.1e-23 uA or less at every crossing. The supply current row
-is the specification's at typical only, so the two 3.0 V crossings give a figure and no verdict.
+settling. The injector current in the live state was 6e-24 uA or less at every crossing. The
+supply bench gave 17.9 uA at ss_bcs_3v0_25 and 17.3 uA at ff_wcs_3v0_25, figures only, because
+the supply current row is the specification's at typical only.
 
-Misses
-------
-
-The loop's gain margin misses the project's 10 dB at two crossings, and code 15 is the worse
-code at both. At ss MOS with bcs passives the phase passes -180 deg at 2.8 MHz (code 15) and 3.0 MHz (code 0),
-where 7.9 and 8.8 dB of margin are left. At fs, 2.7 V and 85 C it is 9.4 dB at 2.5 MHz. The
-phase margin stays near 94 deg in both. The circuit was not changed for this run. The same
-gain margin row is already open at fast_hot (9.5 dB), and the other low-supply hot crossings sit
-just above the limit (10.25 dB at ff with bcs, 10.31 dB at sf). These may share one cause in
-the loop near 2 to 3 MHz, but it has not been looked into yet. Both crossings are listed as open
-items.
+An earlier run of the same list, on the drawn core's extraction and the amplifier of commit
+28d5ea6 (4 pF of Cc, 100 pF on VREF), missed the gain margin at ss_bcs_3v0_25 (7.9 dB) and
+fs_2v7_85 (9.4 dB). The amplifier that is now in place has 18.8 dB or more at every crossing.
 
 Not run here
 ------------
