@@ -127,7 +127,14 @@ def heated_netlist(netlist_text):
     and Magic's extraction (X0, X1, ...). A pair unit is an npn13G2 whose collector is C1 or
     C2. Every rppd of the core sets the PTAT term (R1, R2 and the trim segments), except the
     dummies with both ends on VSS. The extraction also drops the instance parameter selft=0
-    of the schematic, so it is put back on every npn13G2 of the core that lacks it."""
+    of the schematic, so it is put back on every npn13G2 of the core that lacks it.
+
+    The extraction holds the pair's dummy ring as npn13G2 devices with all four terminals on
+    VSS. Such a device carries no current and holds no charge at any bias, and the schematic
+    has none, but ngspice's VBIC model fails Newton's convergence test near zero bias: one of
+    them alone in a deck takes 229 iterations to an operating point, against 3 without it, and
+    the 28 of the ring made every operating point on the extraction 10 to 30 times slower.
+    They are left out of the copy, each named in a comment; their wiring capacitance stays."""
     lines = []
     in_core = False
     bjt = resistors = 0
@@ -138,6 +145,8 @@ def heated_netlist(netlist_text):
             in_core = True
         elif words[:1] == [".ends"] and in_core:
             in_core = False
+        elif in_core and words[5:6] == ["npn13g2"] and len(set(words[1:5])) == 1:
+            line = f"* shorted dummy left out: {stripped}"
         elif in_core and "npn13g2" in words[1:6]:
             line = stripped if "selft=" in stripped.lower() else f"{stripped} selft=0"
             if words[1] in ("c1", "c2"):

@@ -53,10 +53,17 @@ def test_heating_finds_the_extracted_devices_by_their_nets():
     assert "core_rise" not in by_name["X1"]
     assert by_name["X2"].endswith("selft=0 dtemp={core_rise}")
     assert by_name["X3"].endswith("selft=0") and "core_rise" not in by_name["X3"]
-    assert by_name["X4"].endswith("selft=0") and "core_rise" not in by_name["X4"]
+    assert "X4" not in by_name
+    assert "* shorted dummy left out: X4 VSS VSS VSS VSS npn13g2 nx=1" in heated
     assert "core_rise" not in by_name["X5"] and "selft" not in by_name["X5"]
     assert sum("dtemp={core_rise}" in line for line in heated) == 36
     assert sum("trise={core_rise}" in line for line in heated) == 89
+
+
+def test_heating_keeps_a_transistor_with_two_nets():
+    text = extracted_core().replace("X4 VSS VSS VSS VSS npn13g2", "X4 VSS VB VSS VSS npn13g2")
+    heated = bench.heated_netlist(text).splitlines()
+    assert "X4 VSS VB VSS VSS npn13g2 nx=1 selft=0" in heated
 
 
 def test_heating_fails_with_a_resistor_short():
