@@ -17,8 +17,6 @@ CODES = 16
 # 10 K/mW between the heater's power and the core pair, from the specification
 THERMAL_RESISTANCE_K_PER_MW = 10.0
 
-# R1, R2 above the taps and the trim segments
-CORE_RESISTORS = 18 + 56 + 15
 
 # print rather than echo for VREF, because echo keeps six digits (10 uV)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
@@ -120,14 +118,42 @@ def signoff_files():
     return header, netlist, folder
 
 
-def heated_netlist(netlist_text):
-    """Copy of the netlist in which the pair and R1/R2 follow the parameter core_rise.
+# R1 from E2 to E, then R2 from E down through the trim segments, in the order of the chain
+R1_NAMES = [f"xr1_{k}" for k in range(1, 19)]
+R2_NAMES = [f"xr2_{k}" for k in range(1, 57)] + [f"xrs{k}" for k in range(15, 0, -1)]
+MAP_NAMES = ["q1", "q2"] + R1_NAMES + R2_NAMES
 
-    Devices are found by their nets, not their names, so the same code serves the schematic
-    and Magic's extraction (X0, X1, ...). A pair unit is an npn13G2 whose collector is C1 or
-    C2. Every rppd of the core sets the PTAT term (R1, R2 and the trim segments), except the
-    dummies with both ends on VSS. The extraction also drops the instance parameter selft=0
-    of the schematic, so it is put back on every npn13G2 of the core that lacks it.
+
+def _chain(resistors, start, stop):
+    """Indices of the resistors met walking from net start to net stop, one at a time.
+
+    Every net on the way must touch exactly one resistor not yet walked."""
+    order, net = [], start
+    left = dict(resistors)
+    while net != stop:
+        touching = [index for index, ends in left.items() if net in ends]
+        if len(touching) != 1:
+            raise BenchError(f"the resistor chain branches or ends at net {net} "
+                             f"({len(touching)} resistors)")
+        index = touching[0]
+        first, second = left.pop(index)
+        net = second if first == net else first
+        order.append(index)
+    return order
+
+
+def heated_netlist(netlist_text):
+    """Copy of the netlist in which the pair and R1/R2 follow the heating parameters.
+
+    Every pair unit and PTAT resistor takes core_rise (the uniform rise) plus its own map_
+    parameter (the heating map's rise, zero unless a bench sets it). Devices are found by their
+    nets, not their names, so the same code serves the schematic and Magic's extraction (X0,
+    X1, ...). A pair unit is an npn13G2 whose collector is C1 (Q1) or C2 (Q2), and the units of
+    each share one map parameter, because they are in parallel on the same nets. The PTAT
+    resistors are the chain from E2 to E (R1) and on from E to VSS (R2 and the trim segments),
+    named in the order the walk meets them, which is also the layout's order. The dummies with
+    both ends on VSS are left alone. The extraction drops the instance parameter selft=0 of the
+    schematic, so it is put back on every npn13G2 of the core that lacks it.
 
     The extraction holds the pair's dummy ring as npn13G2 devices with all four terminals on
     VSS. Such a device carries no current and holds no charge at any bias, and the schematic
@@ -137,7 +163,8 @@ def heated_netlist(netlist_text):
     They are left out of the copy, each named in a comment; their wiring capacitance stays."""
     lines = []
     in_core = False
-    bjt = resistors = 0
+    bjt = 0
+    resistors = {}
     for line in netlist_text.splitlines():
         stripped = line.strip()
         words = stripped.lower().split()
@@ -150,20 +177,41 @@ def heated_netlist(netlist_text):
         elif in_core and "npn13g2" in words[1:6]:
             line = stripped if "selft=" in stripped.lower() else f"{stripped} selft=0"
             if words[1] in ("c1", "c2"):
-                line = f"{line} dtemp={{core_rise}}"
+                unit = "q1" if words[1] == "c1" else "q2"
+                line = f"{line} dtemp={{core_rise+map_{unit}}}"
                 bjt += 1
         elif in_core and "rppd" in words[1:5] and words[1:3] != ["vss", "vss"]:
-            line = f"{stripped} trise={{core_rise}}"
-            resistors += 1
+            resistors[len(lines)] = (words[1], words[2])
+            line = stripped
         lines.append(line)
-    if bjt != 36 or resistors < CORE_RESISTORS:
-        raise BenchError(f"heating reached {bjt} pair units and {resistors} resistors, "
-                         f"expected 36 and {CORE_RESISTORS}")
+    if bjt != 36:
+        raise BenchError(f"heating reached {bjt} pair units, expected 36")
+    r1 = _chain(resistors, "e2", "e")
+    r2 = _chain({index: ends for index, ends in resistors.items() if index not in r1}, "e", "vss")
+    if len(r1) != len(R1_NAMES) or len(r2) != len(R2_NAMES) or len(r1) + len(r2) != len(resistors):
+        raise BenchError(f"the PTAT chain holds {len(r1)} resistors of R1 and {len(r2)} of R2 "
+                         f"with {len(resistors) - len(r1) - len(r2)} left over, expected "
+                         f"{len(R1_NAMES)}, {len(R2_NAMES)} and none")
+    for index, name in zip(r1 + r2, R1_NAMES + R2_NAMES):
+        lines[index] = f"{lines[index]} trise={{core_rise+map_{name}}}"
     return "\n".join(lines) + "\n"
 
 
-def deck_head(title, header, netlist):
-    """First lines of a deck: the corner's header, a heatable copy of the netlist, the macro."""
+def map_parameters(rises=None):
+    """The .param lines of the map's rises in K, by MAP_NAMES; zero without a map."""
+    rises = rises or {}
+    unknown = set(rises) - set(MAP_NAMES)
+    if unknown:
+        raise BenchError(f"rises for devices the map does not know: {sorted(unknown)}")
+    if rises and len(rises) != len(MAP_NAMES):
+        raise BenchError(f"the map gives {len(rises)} rises, expected {len(MAP_NAMES)}")
+    return "\n".join(f".param map_{name}={rises.get(name, 0.0):.6g}" for name in MAP_NAMES)
+
+
+def deck_head(title, header, netlist, rises=None):
+    """First lines of a deck: the corner's header, a heatable copy of the netlist, the macro.
+
+    rises, by MAP_NAMES in K, sets the heating map's rise of every pair unit and PTAT resistor."""
     text = netlist.read_text()
     if "core_rise" not in text:
         copy = Path(os.environ.get("SIGNOFF_DIR", netlist.parent)) / f"{netlist.stem}_heatable.spice"
@@ -176,6 +224,7 @@ def deck_head(title, header, netlist):
         f".include {ROOT / 'ip/bgr.spice'}",
         f".include {ROOT / 'ip/syltrimref.spice'}",
         ".param core_rise=0",
+        map_parameters(rises),
         "",
     ])
 
@@ -325,6 +374,7 @@ def chain_deck(head, hints, codes):
 def reading_lines(name, code):
     return ["op", f"let trim_{name}_v{code} = v(vref)", f"print trim_{name}_v{code}",
             "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "trim_{name}_mw{code} = $&power"',
+            "let driver = 1e3*(v(vdd)-v(xip.xbgr.hc))*v(vssh)", f'echo "trim_{name}_driver_mw{code} = $&driver"',
             *equilibrium_lines("trim_", code)]
 
 

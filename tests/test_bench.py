@@ -18,17 +18,26 @@ def core_text():
 
 def test_heating_reaches_pair_and_ptat_resistors_only():
     heated = bench.heated_netlist(core_text()).splitlines()
-    pair = [line for line in heated if line.startswith(("XQ1_", "XQ2_"))]
+    q1 = [line for line in heated if line.startswith("XQ1_")]
+    q2 = [line for line in heated if line.startswith("XQ2_")]
     heaters = [line for line in heated if line.startswith("XH")]
-    resistors = [line for line in heated if line.startswith(("XR1_", "XR2_", "XRS"))]
     switches = [line for line in heated if line.startswith("XS")]
-    assert len(pair) == 36 and all(line.endswith("dtemp={core_rise}") for line in pair)
-    assert resistors and all(line.endswith("trise={core_rise}") for line in resistors)
+    assert len(q1) == 4 and all(line.endswith("dtemp={core_rise+map_q1}") for line in q1)
+    assert len(q2) == 32 and all(line.endswith("dtemp={core_rise+map_q2}") for line in q2)
     assert heaters and not any("core_rise" in line for line in heaters + switches)
 
 
+def test_heating_names_the_schematic_resistors_in_chain_order():
+    # the walk from E2 meets XR1_1 first and the trim segment XRS1 last
+    heated = bench.heated_netlist(core_text()).splitlines()
+    resistors = [line for line in heated if line.startswith(("XR1_", "XR2_", "XRS"))]
+    assert len(resistors) == 89
+    for line in resistors:
+        name = line.split()[0].lower()
+        assert line.endswith(f"trise={{core_rise+map_{name}}}"), line
+
+
 EXTRACTED = """.subckt core C1 C2 VB VSS VSSH HC TAP1
-X0 e net_1 VSS rppd l=11u w=2u b=0
 X1 VSS VSS VSS rppd l=11u w=2u b=0
 X2 C1 VB e VSS npn13g2 nx=1
 X3 HC HC net_2 VSS npn13g2 nx=1
@@ -39,25 +48,38 @@ X5 t1 TAP1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 
 def extracted_core():
-    # 36 pair units and the 89 PTAT resistors under Magic's numbered names
+    # 36 pair units and the 89 PTAT resistors under Magic's numbered names, R1 written backwards
     lines = EXTRACTED.splitlines()
-    units = [f"X{100 + k} {'C1' if k < 4 else 'C2'} VB e{k} VSS npn13g2 nx=1" for k in range(35)]
-    resistors = [f"X{200 + k} n{k} n{k + 1} VSS rppd l=11u w=2u b=0" for k in range(88)]
-    return "\n".join(lines[:-1] + units + resistors + lines[-1:]) + "\n"
+    units = [f"X{100 + k} {'C1' if k < 3 else 'C2'} VB e{'' if k < 3 else '2'} VSS npn13g2 nx=1"
+             for k in range(35)]
+    r1_nets = ["e2"] + [f"a{k}" for k in range(1, 18)] + ["e"]
+    r2_nets = ["e"] + [f"b{k}" for k in range(1, 71)] + ["VSS"]
+    r1 = [f"X{300 - k} {r1_nets[k + 1]} {r1_nets[k]} VSS rppd l=11u w=2u b=0" for k in range(18)]
+    r2 = [f"X{400 + k} {r2_nets[k]} {r2_nets[k + 1]} VSS rppd l=11u w=2u b=0" for k in range(71)]
+    return "\n".join(lines[:-1] + units + r1 + r2 + lines[-1:]) + "\n"
 
 
 def test_heating_finds_the_extracted_devices_by_their_nets():
     heated = bench.heated_netlist(extracted_core()).splitlines()
     by_name = {line.split()[0]: line for line in heated if line.startswith("X")}
-    assert by_name["X0"].endswith("trise={core_rise}")
     assert "core_rise" not in by_name["X1"]
-    assert by_name["X2"].endswith("selft=0 dtemp={core_rise}")
+    assert by_name["X2"].endswith("selft=0 dtemp={core_rise+map_q1}")
+    assert by_name["X110"].endswith("selft=0 dtemp={core_rise+map_q2}")
     assert by_name["X3"].endswith("selft=0") and "core_rise" not in by_name["X3"]
-    assert "X4" not in by_name
-    assert "* shorted dummy left out: X4 VSS VSS VSS VSS npn13g2 nx=1" in heated
     assert "core_rise" not in by_name["X5"] and "selft" not in by_name["X5"]
-    assert sum("dtemp={core_rise}" in line for line in heated) == 36
-    assert sum("trise={core_rise}" in line for line in heated) == 89
+    assert sum("dtemp={core_rise+map_q1}" in line for line in heated) == 4
+    assert sum("dtemp={core_rise+map_q2}" in line for line in heated) == 32
+    assert by_name["X300"].endswith("trise={core_rise+map_xr1_1}")
+    assert by_name["X283"].endswith("trise={core_rise+map_xr1_18}")
+    assert by_name["X400"].endswith("trise={core_rise+map_xr2_1}")
+    assert by_name["X456"].endswith("trise={core_rise+map_xrs15}")
+    assert by_name["X470"].endswith("trise={core_rise+map_xrs1}")
+
+
+def test_heating_leaves_out_the_shorted_dummies():
+    heated = bench.heated_netlist(extracted_core())
+    assert "* shorted dummy left out: X4 VSS VSS VSS VSS npn13g2 nx=1" in heated.splitlines()
+    assert "\nX4 " not in heated
 
 
 def test_heating_keeps_a_transistor_with_two_nets():
@@ -67,9 +89,36 @@ def test_heating_keeps_a_transistor_with_two_nets():
 
 
 def test_heating_fails_with_a_resistor_short():
-    text = extracted_core().replace("X201 n1 n2 VSS rppd", "X201 VSS VSS VSS rppd")
+    text = extracted_core().replace("X401 b1 b2 VSS rppd", "X401 VSS VSS VSS rppd")
     with pytest.raises(bench.BenchError):
         bench.heated_netlist(text)
+
+
+def test_heating_fails_with_a_branch_in_the_chain():
+    text = extracted_core().replace(".ends core", "X999 b5 b9 VSS rppd l=11u w=2u b=0\n.ends core")
+    with pytest.raises(bench.BenchError):
+        bench.heated_netlist(text)
+
+
+def test_heating_fails_with_a_resistor_left_over():
+    text = extracted_core().replace(".ends core", "X999 q1 q2 VSS rppd l=11u w=2u b=0\n.ends core")
+    with pytest.raises(bench.BenchError):
+        bench.heated_netlist(text)
+
+
+def test_map_parameters_default_to_zero_and_take_every_rise():
+    zero = bench.map_parameters().splitlines()
+    assert len(zero) == 91 and ".param map_q1=0" in zero and ".param map_xrs1=0" in zero
+    rises = {name: 0.5 for name in bench.MAP_NAMES} | {"q2": 10.25}
+    lines = bench.map_parameters(rises).splitlines()
+    assert ".param map_q2=10.25" in lines and ".param map_xr2_7=0.5" in lines
+
+
+def test_map_parameters_refuse_a_partial_or_unknown_map():
+    with pytest.raises(bench.BenchError):
+        bench.map_parameters({"q1": 1.0})
+    with pytest.raises(bench.BenchError):
+        bench.map_parameters({name: 1.0 for name in bench.MAP_NAMES} | {"xq3": 1.0})
 
 
 def test_heating_outside_the_core_is_left_alone():
