@@ -136,9 +136,11 @@ settle it.
      - serious
      - The heaters are stacked two high, which halves the current for the same power. The
        driver dissipates 0.85 mW at 2.7 V and 1.96 mW at 3.6 V fast. It is placed on an axis of
-       the pair, 120 um from its centre, where the heating map gives 0.75 mK between Q1 and Q2.
-     - ``tests/test_layout.py`` (the map with the driver at 1.7 mW); the tempco run with the
-       map's rises is not built yet (pending).
+       the pair, 300 um from its centre, where the heating map gives 0.54 mK between Q1 and Q2
+       and adds 3.1 K to the pair at fast_hot.
+     - ``tests/test_layout.py`` (the map with the driver at 1.7 mW), and the
+       ``heating_map_code_error`` row at every corner (the procedure's code with every device
+       heated from the map).
    * - The loop's gain margin at fast_hot was 9.5 dB, below the project's 10 dB.
      - moderate
      - See the amplifier's note in ``doc/design_notes.rst``.

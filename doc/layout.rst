@@ -32,8 +32,10 @@ rest, so both resistors see the same spread of the heater's field. Two shorted d
 row. The 15 tap switches sit in a row under the last resistor row, each below its segment, with
 a substrate tie under them. The TAP ports are labelled on the gate pads.
 
-The heater driver's PMOS is outside the core. It is placed on the vertical axis, 120 um above
-the pair's centre, which is the position recorded as ``driver`` in the positions file.
+The heater driver's PMOS is outside the core. It is placed on the vertical axis, 300 um above
+the pair's centre, which is the position recorded as ``driver`` in the positions file. At 120 um
+its heat raised the pair by 7.7 K at fast_hot, and the procedure refused the heating map's
+readings there (see the design notes).
 
 Placement of Q1 and the heaters
 -------------------------------
@@ -78,15 +80,15 @@ scale set so that the heaters alone give the pair 10 K/mW.
      - limit
    * - Q1 mean rise minus Q2 mean rise
      - 0.16 mK
-     - 0.75 mK
+     - 0.54 mK
      - 10 mK
    * - R1 mean rise minus R2 mean rise
      - -0.02 K
-     - -0.03 K
+     - -0.02 K
      - 0.3 K
    * - Q2 mean rise
      - 15.0 K
-     - 21.6 K
+     - 17.6 K
      -
 
 ``tests/test_layout.py`` draws the core and checks these limits.
