@@ -7,7 +7,7 @@ CONFIG   := signoff/syltrimref.toml
 
 RTL_SOURCES := rtl/trimseq.sv
 
-.PHONY: rtl layout setup typical test loop-crosscheck crossings clean
+.PHONY: rtl layout flow setup typical test loop-crosscheck crossings clean
 
 rtl: $(BUILD)/rtl/trimseq.vvp
 
@@ -18,6 +18,10 @@ $(BUILD)/rtl/trimseq.vvp: $(RTL_SOURCES)
 # the drawn core and its device positions for the heating map
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py
+
+# trimseq through the stock OpenROAD flow, with its routed slack at the slow and fast corners
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow $(PYTHON) benches/flow.py
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
