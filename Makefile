@@ -7,7 +7,7 @@ CONFIG   := signoff/syltrimref.toml
 
 RTL_SOURCES := rtl/trimseq.sv
 
-.PHONY: rtl layout setup typical test loop-crosscheck crossings clean
+.PHONY: rtl layout setup typical logic test loop-crosscheck crossings clean
 
 rtl: $(BUILD)/rtl/trimseq.vvp
 
@@ -26,6 +26,10 @@ setup:
 typical: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt
 	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0
+
+# the sequencer's testbenches in Icarus around the VREF model
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
 
 # unit tests, then every configuration in signoff/ as a whole
 test: setup rtl layout

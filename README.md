@@ -75,7 +75,8 @@ and the tests (pytest, then `signoff run` on every configuration in `signoff/`) 
 Both install the Python packages they need (`requirements.txt`), build the sequencer for
 d_cosim and draw the core (`make layout`, which writes `build/gds/core.gds`) first. CI runs
 `.ci/run`, which installs `make` and then calls `make test`. The bench `loop` can also be run
-with its break moved, outside CI, by `make loop-crosscheck`.
+with its break moved, outside CI, by `make loop-crosscheck`. The sequencer's testbenches in Icarus
+(the bench `logic`, described in `doc/logic.rst`) run alone with `make logic`.
 
 ## Tools
 
