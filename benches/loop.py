@@ -32,6 +32,7 @@ let iv = {$voltage_run}.iv
 let loopgain = -1/(1-1/(2*(iv*vi2-vv*ii2)+vv+ii2))
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
+wrdata loop_gain{code}.txt gain_db phase_deg
 meas ac ugf when gain_db=0
 meas ac phase_at_ugf find phase_deg at=ugf
 let margin = 180 + phase_at_ugf

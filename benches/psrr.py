@@ -20,7 +20,7 @@ def main():
         lines += bench.walk(position, code)
         position = code
         lines += [*bench.equilibrium_lines("psrr_", code),
-                  "ac dec 10 100 10meg", "let rejection = -db(v(vref))",
+                  "ac dec 10 100 10meg", "let rejection = -db(v(vref))", f"wrdata psrr_curve{code}.txt rejection",
                   "meas ac at_1k find rejection at=1k", f'echo "psrr_db{code} = $&at_1k"',
                   "meas ac at_100k find rejection at=100k", f'echo "psrr_100k_db{code} = $&at_100k"']
     lines += [".endc", ".end", ""]

@@ -51,8 +51,10 @@ def reading(name, end, start=None):
     return [f"meas tran {name} avg v(vref) from={start:g} to={end:g}", f'echo "value_{name} = $&{name}"']
 
 
-def transient(head, code, vdd_source, readings, stop, vddd_source=VDDD_UP, initial="", uic="uic"):
+def transient(head, code, vdd_source, readings, stop, vddd_source=VDDD_UP, initial="", uic="uic", waveform=""):
     measures = [line for name, end, start in readings for line in reading(name, end, start)]
+    if waveform:
+        measures.append(f"wrdata {waveform} v(vref) v(vdd)")
     return head + SOURCES.format(code=code, vdd_source=vdd_source, vddd_source=vddd_source, root=bench.ROOT,
                                  taps=bench.TAPS, initial=initial, stop=stop, uic=uic,
                                  measures="\n".join(measures))
@@ -64,7 +66,7 @@ def cases(head):
 
     # VDD and VDDD ramp together in 10 us, code 7
     decks["together"] = transient(head, CODE, RAMP_V, [("at_50us", 50e-6, None), ("final", 200e-6, 190e-6)],
-                                  200e-6)
+                                  200e-6, waveform="startup_wave.txt")
 
     # VDDD 100 us late
     late_vddd = "pwl(0 0 100u 0 110u {vddd})"
