@@ -289,12 +289,17 @@ SWEEP_SAVED = ("v(vref) v(xip.xbgr.d1)-v(xip.xbgr.d2) v(xip.xbgr.d1)-v(xip.xbgr.
 
 
 def sweep_deck(head, hints):
-    """All codes, heater off, -20 to 85 C in 5 K steps, each sweep from 25 C outward."""
+    """All codes, heater off, -20 to 85 C in 5 K steps, each sweep from 25 C outward.
+
+    Every code change is solved as the first point of a dc sweep, which starts from the last
+    solution. An op there gives the same points, but at fast_hot each op fell back on gmin
+    stepping and took about 9 s, against under a second for a sweep point."""
     lines = [head, dc_environment(code=7, hints=hints), ".control", OPTRAN, "op"]
-    lines += walk(7, 0)
+    for code in range(6, -1, -1):
+        lines += set_code(code) + ["dc temp 25 25 1"]
     for code in range(CODES):
         lines += set_code(code)
-        lines += ["op", "dc temp 25 85 5", f"wrdata sweep_up_{code}.txt {SWEEP_SAVED}",
+        lines += ["dc temp 25 85 5", f"wrdata sweep_up_{code}.txt {SWEEP_SAVED}",
                   "dc temp 25 -20 -5", f"wrdata sweep_down_{code}.txt {SWEEP_SAVED}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

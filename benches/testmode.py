@@ -8,14 +8,18 @@ import bench
 from bench import BenchError, measure
 from syltrimref.procedure import ImplausibleReadings, choose_code
 
-STEP = 20e-6
+STEP = 12e-6
+# Step 16 turns the heater on and jumps from code 15 to 0 (about 100 mV), so it gets a longer
+# dwell. The tester waits there for the heat anyway.
+HEAT_STEP = 20e-6
 FAST_STEP = 1e-6
 FIRST_STEP = 20e-6
 PERIOD = 1e-6
 READ_PERIODS = 5
 # each reading ends half a us before the next edge, so it spans whole load periods
 READ_GUARD = 0.5e-6
-NORMAL_END = 120e-6
+NORMAL_END = 80e-6
+NORMAL_PERIODS = 20
 NORMAL_TEMPERATURES = {"cold": -20, "room": 25, "hot": 85}
 
 
@@ -27,7 +31,10 @@ def clock_edges(fast_steps):
     edges = []
     time = FIRST_STEP
     for step in range(32):
-        time += FAST_STEP if step < fast_steps else STEP
+        if step < fast_steps:
+            time += FAST_STEP
+        else:
+            time += HEAT_STEP if step == 16 else STEP
         edges.append(time)
     return edges
 
@@ -64,12 +71,15 @@ RTCLK tclk_s tclk 1k
 Xseq tclk rstn test trim0 trim1 trim2 trim3 vddd vss {taps} ah trimseq_cosim
 Xip vdd vss vssh vddd vref {taps} ah syltrimref
 .include {adc_load}
-.options method=gear
+.options method=gear klu
 """
 
+# ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is in it, which
+# took 1.7 times as long here. xtrtol restores the default that the benches without one run with.
 CONTROL = """
 .control
 save {saved}
+set xtrtol=7
 tran 20n {stop_run} uic
 wrdata {name}.txt {saved}
 .endc
@@ -103,6 +113,10 @@ def waveforms(folder, name):
 
 def step_reading(time, value, edges, step):
     return measure.period_average(time, value, edges[step] - READ_GUARD, PERIOD, READ_PERIODS)
+
+
+def step_drift(time, value, edges, step):
+    return measure.settling_drift(time, value, edges[step] - READ_GUARD, PERIOD, READ_PERIODS)
 
 
 def largest_vce(wave):
@@ -139,9 +153,11 @@ def main():
 
     time, wave = waveforms(folder, "unheated")
     v_off = [step_reading(time, wave["vref"], unheated_edges, step) for step in range(16)]
+    drift = [step_drift(time, wave["vref"], unheated_edges, step) for step in range(16)]
     vce = largest_vce(wave)
     time, wave = waveforms(folder, "heated")
     v_on = [step_reading(time, wave["vref"], heated_edges, step) for step in range(16, 32)]
+    drift += [step_drift(time, wave["vref"], heated_edges, step) for step in range(16, 32)]
     heater_w = (wave["hc"] - wave["vssh"]) * wave["vssh"]
     sequence_power_mw = 1e3 * sum(step_reading(time, heater_w, heated_edges, step)
                                   for step in range(16, 32)) / 16
@@ -160,7 +176,8 @@ def main():
                    for name, temperature in NORMAL_TEMPERATURES.items()}, folder)
     for name in NORMAL_TEMPERATURES:
         time, wave = waveforms(folder, f"normal_{name}")
-        normal[name] = measure.period_average(time, wave["vref"], NORMAL_END, PERIOD, 20)
+        normal[name] = measure.period_average(time, wave["vref"], NORMAL_END, PERIOD, NORMAL_PERIODS)
+        drift.append(measure.settling_drift(time, wave["vref"], NORMAL_END, PERIOD, NORMAL_PERIODS))
         vce = max(vce, largest_vce(wave))
     vref = normal["room"]
 
@@ -186,6 +203,7 @@ def main():
         "dc_gap_room_uv": 1e6 * gaps["room"],
         "dc_gap_hot_uv": 1e6 * gaps["hot"],
         "outside": int(result.outside),
+        "settle_uv": 1e6 * max(map(abs, drift)),
     })
 
 

@@ -10,6 +10,7 @@ from syltrimref import (
     heating_difference,
     period_average,
     read_wrdata,
+    settling_drift,
 )
 
 # Box tempco
@@ -201,6 +202,43 @@ def test_period_average_with_repeated_time_point():
 def test_period_average_bad_input_raises(time, value, end, period, periods):
     with pytest.raises(ValueError):
         period_average(time, value, end, period, periods)
+
+
+# Settling drift
+
+def test_settling_drift_of_ramp():
+    # window [1, 2] averages 1.5, the period before it [0.5, 1] 0.75
+    assert settling_drift(RAMP_TIME, RAMP_TIME, end=2.0, period=0.5, periods=2) == pytest.approx(0.75, abs=1e-12)
+    falling = [3.0 - t for t in RAMP_TIME]
+    assert settling_drift(RAMP_TIME, falling, end=2.0, period=0.5, periods=2) == pytest.approx(-0.75, abs=1e-12)
+
+
+def test_settling_drift_of_late_step():
+    time = [0.0, 1.5, 1.5, 3.0]
+    value = [0.0, 0.0, 1.0, 1.0]
+    assert settling_drift(time, value, end=3.0, period=1.0) == pytest.approx(0.5, abs=1e-12)
+    assert settling_drift(time, value, end=3.0, period=0.5, periods=2) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_settling_drift_of_settled_pulse_train():
+    time, value = pulse_train(4)
+    assert settling_drift(time, value, end=4.0, period=1.0, periods=3) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "time, value, end, period, periods",
+    [
+        (RAMP_TIME, RAMP_TIME, 1.2, 0.5, 2),
+        (RAMP_TIME, RAMP_TIME, 2.0, 0.5, 0),
+        (RAMP_TIME, RAMP_TIME, 2.0, math.nan, 1),
+        (RAMP_TIME, RAMP_TIME[:-1], 2.0, 0.5, 1),
+        (RAMP_TIME, RAMP_TIME[:3] + [math.nan] + RAMP_TIME[4:], 2.0, 0.5, 1),
+        ([], [], 2.0, 0.5, 1),
+    ],
+)
+def test_settling_drift_bad_input_raises(time, value, end, period, periods):
+    with pytest.raises(ValueError):
+        settling_drift(time, value, end, period, periods)
 
 
 # Reading wrdata files

@@ -7,6 +7,7 @@ from .measure import (
     heating_difference,
     period_average,
     read_wrdata,
+    settling_drift,
 )
 from .procedure import CODES, ImplausibleReadings, TrimResult, choose_code, find_crossing
 
@@ -22,4 +23,5 @@ __all__ = [
     "heating_difference",
     "period_average",
     "read_wrdata",
+    "settling_drift",
 ]

@@ -138,6 +138,22 @@ def period_average(
     return float(area / (end - start))
 
 
+def settling_drift(
+    time: Sequence[float],
+    value: Sequence[float],
+    end: float,
+    period: float,
+    periods: int = 1,
+) -> float:
+    """Mean over [end - periods * period, end] less the mean over the one period before it.
+
+    A waveform that has settled before the window reads near zero, one still rising reads
+    positive."""
+    window = period_average(time, value, end, period, periods)
+    before = period_average(time, value, end - periods * _finite_scalar("period", period), period)
+    return window - before
+
+
 def read_wrdata(
     path: str | Path,
     columns: int,
