@@ -7,7 +7,10 @@ CONFIG   := signoff/syltrimref.toml
 
 RTL_SOURCES := rtl/trimseq.sv
 
-.PHONY: rtl layout setup typical test loop-crosscheck crossings clean
+OPENVAF  ?= openvaf
+
+.PHONY: rtl layout setup typical test loop-crosscheck crossings model model-params \
+        model-params-corners model-record clean
 
 rtl: $(BUILD)/rtl/trimseq.vvp
 
@@ -28,7 +31,7 @@ typical: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0
 
 # unit tests, then every configuration in signoff/ as a whole
-test: setup rtl layout
+test: setup rtl layout model
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -57,6 +60,32 @@ crossings: setup layout
 	   $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --out $(BUILD)/crossings/$${corner}_$$bench \
 	     > $(BUILD)/crossings/$${corner}_$$bench.log 2>&1; \
 	   echo "$$corner $$bench exit $$?"' RUN
+
+# The Verilog-A model of VREF and the SystemVerilog include of the typical fit
+model: $(BUILD)/model/syltrimref.osdi $(BUILD)/model/syltrimref_params.svh
+
+$(BUILD)/model/syltrimref.osdi: model/syltrimref.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
+$(BUILD)/model/syltrimref_params.svh: model/params_tt.json model/params.py python/syltrimref/model.py
+	$(PYTHON) model/params.py svh $< $@
+
+# the fit of the model bench at one corner, written to the committed model/params_CORNER.json
+MODEL_FIT = $(SIGNOFF) sim $(CONFIG) model --corner $(1) --samples 0 --out $(BUILD)/model/fit_$(1) && \
+            $(PYTHON) model/params.py json $(BUILD)/model/fit_$(1)/spec/model/$(1)/params.json model/params_$(1).json
+
+model-params: setup layout
+	$(call MODEL_FIT,tt)
+
+model-params-corners: setup layout
+	$(call MODEL_FIT,slow_cold)
+	$(call MODEL_FIT,fast_hot)
+
+# the procedure on the fitted model over heater rises and R2/R1 spreads, into doc/model.rst
+model-record: setup
+	$(PYTHON) model/record.py model/params_tt.json model/params_slow_cold.json \
+	  model/params_fast_hot.json --doc doc/model.rst
 
 clean:
 	rm -rf $(BUILD)
