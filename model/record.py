@@ -18,7 +18,7 @@ RISES_K = (10.0, 12.5, 15.0, 17.5, 20.0)
 SPREADS = (-0.01, 0.0, 0.01)
 BEGIN = ".. model record begins"
 END = ".. model record ends"
-HEADINGS = ("corner", "rise (K)", "R2/R1", "code", "best code", "code error", "tempco (ppm/C)",
+HEADINGS = ("corner", "rise (K)", "R2/R1 change", "code", "best code", "code error", "tempco (ppm/C)",
             "best tempco (ppm/C)")
 
 
@@ -28,7 +28,7 @@ def rows(corner, parameters):
             # R2/R1 raised by spread, through R1 alone so that R2(code) keeps its segments
             varied = replace(parameters, rise=rise, r1=parameters.r1 / (1 + spread))
             prediction = model.predict_trim(varied)
-            yield (corner, f"{rise:g}", f"{spread * 100:+.0f} %", str(prediction.code),
+            yield (corner, f"{rise:g}", f"{spread * 100:+.0f} %" if spread else "0 %", str(prediction.code),
                    str(prediction.best_code), str(abs(prediction.code - prediction.best_code)),
                    f"{prediction.tempco_ppm:.2f}", f"{prediction.best_tempco_ppm:.2f}")
 

@@ -58,6 +58,9 @@ In that run the benches took, at tt, slow_cold and fast_hot: testmode 647, 641 a
 heaterloop 57, 60 and 54 s, and supply 113 s (tt only). They ran side by side on 8 cores with the
 30 mismatch samples of tempco, and the whole of `.ci/run` took 16 min 22 s.
 
+The Verilog-A model of VREF and its agreement with the transistors (the bench `model`, outside the
+CI run above) are described in `doc/model.rst`.
+
 The crossing corners (fast and hot at low supply, passives against transistors, and others) are
 run outside CI by `make crossings` and recorded in `doc/crossings.rst`.
 
@@ -77,6 +80,11 @@ d_cosim and draw the core (`make layout`, which writes `build/gds/core.gds`) fir
 `.ci/run`, which installs `make` and then calls `make test`. The bench `loop` can also be run
 with its break moved, outside CI, by `make loop-crosscheck`.
 
+`make model` compiles the Verilog-A model of VREF and writes the SystemVerilog include of its
+typical parameters. `make model-params` and `make model-params-corners` fit it at tt and at the
+other two corners into `model/params_*.json`, and `make model-record` writes the model record into
+`doc/model.rst`.
+
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, scipy and pytest,
@@ -91,6 +99,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|
 | `ip/` | one SPICE subcircuit a block (core, load, amp, bias, startup, heater, wires, tapbuf), the macro `bgr` and the whole IP `syltrimref` |
 | `rtl/` | the test-mode sequencer `trimseq` |
+| `model/` | the Verilog-A model of VREF, its fitted parameters and their writers |
 | `benches/` | the ngspice deck and the Python command benches that signoff runs, and one block bench (`benches/blocks/`) |
 | `python/syltrimref/` | the trim procedure and the measurements |
 | `tests/` | pytest cases; inputs written here go in `tests/cases/` |
