@@ -72,15 +72,14 @@ $(BUILD)/model/syltrimref_params.svh: model/params_tt.json model/params.py pytho
 	$(PYTHON) model/params.py svh $< $@
 
 # the fit of the model bench at one corner, written to the committed model/params_CORNER.json
-MODEL_FIT = $(SIGNOFF) sim $(CONFIG) model --corner $(1) --samples 0 --out $(BUILD)/model/fit_$(1) && \
-            $(PYTHON) model/params.py json $(BUILD)/model/fit_$(1)/spec/model/$(1)/params.json model/params_$(1).json
+model-params: model-params-tt
 
-model-params: setup layout
-	$(call MODEL_FIT,tt)
+model-params-corners: model-params-slow_cold model-params-fast_hot
 
-model-params-corners: setup layout
-	$(call MODEL_FIT,slow_cold)
-	$(call MODEL_FIT,fast_hot)
+model-params-%: setup layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --samples 0 --out $(BUILD)/model/fit_$*
+	$(PYTHON) model/params.py json $(BUILD)/model/fit_$*/spec/model/$*/params.json model/params_$*.json \
+	  --by "make $@ (signoff sim ... model --corner $*)"
 
 # the procedure on the fitted model over heater rises and R2/R1 spreads, into doc/model.rst
 model-record: setup

@@ -30,6 +30,7 @@ def main():
     fitted = commands.add_parser("json", help="a bench run's params.json as the committed file of its corner")
     fitted.add_argument("run")
     fitted.add_argument("output")
+    fitted.add_argument("--by", required=True, help="the command that made the run, for the file's first key")
     include = commands.add_parser("svh", help="the SystemVerilog include from a committed file")
     include.add_argument("params")
     include.add_argument("output")
@@ -38,7 +39,7 @@ def main():
     try:
         if arguments.command == "json":
             corner, parameters = model.read_parameters(arguments.run)
-            text = model.to_json(parameters, corner, f"make model-params from benches/model.py at {commit()}")
+            text = model.to_json(parameters, corner, f"{arguments.by} at commit {commit()}")
         else:
             corner, parameters = model.read_parameters(arguments.params)
             text = model.systemverilog(parameters, corner, f"make model from {arguments.params}")

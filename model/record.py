@@ -55,7 +55,8 @@ def main():
             lines += rows(corner, parameters)
         except ValueError as error:
             raise SystemExit(f"record: {path}: {error}") from None
-        sources.append(f"``{Path(path).name}`` ({generated})")
+        made_by = generated.removeprefix("by ").removesuffix("; do not edit")
+        sources.append(f"``{path}`` ({made_by})")
 
     text = table(lines)
     print("\n".join(text))
@@ -65,8 +66,8 @@ def main():
     old = doc.read_text()
     if old.count(BEGIN) != 1 or old.count(END) != 1 or old.index(BEGIN) > old.index(END):
         raise SystemExit(f"record: {doc} has no single record section between '{BEGIN}' and '{END}'")
-    made = [f"Written by ``make model-record`` at commit {commit()} from "
-            + ", ".join(sources) + ".", ""]
+    made = [f"Written by ``make model-record`` at commit {commit()} from the fits in "
+            + ", ".join(sources[:-1]) + f" and {sources[-1]}.", ""]
     section = "\n".join([BEGIN, "", *made, *text, "", END])
     doc.write_text(old[:old.index(BEGIN)] + section + old[old.index(END) + len(END):])
 
