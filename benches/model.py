@@ -128,7 +128,7 @@ def main():
 
     # transistors: the fit grid and the compared grid, heater off
     hints = bench.live_hints(head, folder)
-    logs = bench.run_all({"sweep": bench.sweep_deck(head, hints), "fit": fit_deck(head, hints)}, folder)
+    bench.run_all({"sweep": bench.sweep_deck(head, hints), "fit": fit_deck(head, hints)}, folder)
     fit_rows, fit_faults = read_fit(folder)
     if len(fit_rows) < FIT_CODES_MIN:
         raise BenchError(f"only {len(fit_rows)} codes kept the live state in the fit sweep: {fit_faults}")
@@ -158,7 +158,7 @@ def main():
     (folder / "params.json").write_text(model.to_json(parameters, corner, "benches/model.py"))
 
     # the compiled model on the compared grid
-    logs = bench.run(model_deck(osdi, parameters), folder, "model")
+    bench.run(model_deck(osdi, parameters), folder, "model")
     off, on = read_model(folder, temperatures)
     index = temperatures.index(TRIM_TEMPERATURE)
     codes_all = np.arange(bench.CODES)

@@ -70,8 +70,9 @@ and the divider are held at the design's and the kit's values, and the rise is m
 ratio of R2 to R1 enters VREF, so rseg is the segment's typical value at every corner.
 
 The values below are those of ``model/params_tt.json``, ``model/params_slow_cold.json`` and
-``model/params_fast_hot.json``, written by ``make model-params`` (tt) and ``make
-model-params-corners`` (slow_cold and fast_hot) at commit 3dfe9bf.
+``model/params_fast_hot.json``, written by ``make model-params`` (tt) at commit e74dcb0 and ``make
+model-params-corners`` (slow_cold and fast_hot) at commit 4f212bc. The model and the bench are the
+same at both commits.
 
 =========  ==================================================  ========  =========  =========  =========
 parameter  meaning                                             set by    tt         slow_cold  fast_hot
@@ -126,9 +127,10 @@ readings at 25 C and prints its code, VREF at that code (``trim_vref_v``, held t
 specification's VREF range of 1.188 to 1.212 V by the project's row ``model_vref``) and the box
 tempco there.
 
-The figures below come from the runs of ``make model-params`` and ``make model-params-corners``
-at commit 3dfe9bf, each a ``signoff sim signoff/syltrimref.toml model --corner CORNER
---samples 0``. The runs were made one after another, with other simulations on the machine.
+The figures below come from those runs, each a ``signoff sim signoff/syltrimref.toml model
+--corner CORNER --samples 0``. The runs were made one after another, with other simulations on the
+machine. Two earlier runs of the same bench at commit 3dfe9bf printed the same figures, and took
+77 and 79 s at tt, 82 and 83 s at slow_cold, and 341 and 366 s at fast_hot.
 
 ==================================================  ========  =========  ========
 figure                                              tt        slow_cold  fast_hot
@@ -140,7 +142,7 @@ procedure's code on the model, and its best code    7 and 7   8 and 8    6 and 6
 ``trim_vref_v``, VREF there at 25 C (V)             1.19815   1.19783    1.20109
 tempco at that code, on the model (ppm/C)           5.83      5.22       8.83
 heater power at code 7 (mW)                         1.497     1.450      1.516
-bench time (s)                                      77        82         341
+bench time (s)                                      79        104        431
 ==================================================  ========  =========  ========
 
 These are the codes that the README's figures give for the tempco and testmode benches on
@@ -161,8 +163,8 @@ Parameter files and the SystemVerilog include
 
 ``make model-params`` runs the bench at tt through ``signoff sim`` and writes
 ``model/params_tt.json`` from the run's fit, and ``make model-params-corners`` does the same at
-slow_cold and fast_hot. The first key of each file names the command and the commit it was made
-at. ``make model`` writes ``build/model/syltrimref_params.svh`` from the tt file, with one
+slow_cold and fast_hot (``make model-params-CORNER`` runs one corner). The first key of each file
+names the command and the commit it was made at. ``make model`` writes ``build/model/syltrimref_params.svh`` from the tt file, with one
 ``parameter real SYLTRIMREF_NAME`` line per parameter (``SYLTRIMREF_VG0``, ``SYLTRIMREF_RISE``
 and so on), so that a real-valued model in the sequencer's testbench takes the same numbers.
 
@@ -239,4 +241,4 @@ The planted fault
 A2, so VB becomes 20/22 of VREF. The loop still holds VB, so VREF falls by about 4 % at every code
 and the fit follows it. On a patched copy of commit 3dfe9bf, ``signoff sim ... model --corner tt``
 printed ``trim_vref_v`` = 1.14582 V at code 7, below the row's 1.188 V, with ``err_mv`` at
-0.067 mV, and at slow_cold 1.14541 V at code 8.
+0.067 mV, at slow_cold 1.14541 V at code 8 and at fast_hot 1.14871 V at code 6.
