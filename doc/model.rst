@@ -129,8 +129,8 @@ tempco there.
 
 The figures below come from those runs, each a ``signoff sim signoff/syltrimref.toml model
 --corner CORNER --samples 0``. The runs were made one after another, with other simulations on the
-machine. Two earlier runs of the same bench at commit 3dfe9bf printed the same figures, and took
-77 and 79 s at tt, 82 and 83 s at slow_cold, and 341 and 366 s at fast_hot.
+machine. The same bench printed the same figures at commit 3dfe9bf, where it took 77, 82
+and 341 s, and the corners at commit e74dcb0 took 83 and 366 s.
 
 ==================================================  ========  =========  ========
 figure                                              tt        slow_cold  fast_hot
@@ -180,59 +180,64 @@ over -20 to 85 C, their difference, and both tempcos. These figures come from th
 
 .. model record begins
 
-Written by ``make model-record`` at commit 3dfe9bfce7cc with uncommitted changes from ``params_tt.json`` (by make model-params from benches/model.py at 3dfe9bfce7cc; do not edit), ``params_slow_cold.json`` (by make model-params from benches/model.py at 3dfe9bfce7cc; do not edit), ``params_fast_hot.json`` (by make model-params from benches/model.py at 3dfe9bfce7cc with uncommitted changes; do not edit).
+Written by ``make model-record`` at commit 2827a4e864ce from the fits in ``model/params_tt.json`` (make model-params-tt (signoff sim ... model --corner tt) at commit e74dcb0d612b), ``model/params_slow_cold.json`` (make model-params-slow_cold (signoff sim ... model --corner slow_cold) at commit 4f212bcf89e8) and ``model/params_fast_hot.json`` (make model-params-fast_hot (signoff sim ... model --corner fast_hot) at commit 4f212bcf89e8).
 
-=========  ========  =====  ====  =========  ==========  ==============  ===================
-corner     rise (K)  R2/R1  code  best code  code error  tempco (ppm/C)  best tempco (ppm/C)
-=========  ========  =====  ====  =========  ==========  ==============  ===================
-tt         10        -1 %   6     6          0           8.37            8.37
-tt         12.5      -1 %   6     6          0           8.37            8.37
-tt         15        -1 %   6     6          0           8.37            8.37
-tt         17.5      -1 %   6     6          0           8.37            8.37
-tt         20        -1 %   6     6          0           8.37            8.37
-tt         10        +0 %   7     7          0           5.83            5.83
-tt         12.5      +0 %   7     7          0           5.83            5.83
-tt         15        +0 %   7     7          0           5.83            5.83
-tt         17.5      +0 %   7     7          0           5.83            5.83
-tt         20        +0 %   7     7          0           5.83            5.83
-tt         10        +1 %   8     8          0           10.74           10.74
-tt         12.5      +1 %   7     8          1           12.61           10.74
-tt         15        +1 %   7     8          1           12.61           10.74
-tt         17.5      +1 %   7     8          1           12.61           10.74
-tt         20        +1 %   7     8          1           12.61           10.74
-slow_cold  10        -1 %   7     7          0           8.81            8.81
-slow_cold  12.5      -1 %   7     7          0           8.81            8.81
-slow_cold  15        -1 %   7     7          0           8.81            8.81
-slow_cold  17.5      -1 %   7     7          0           8.81            8.81
-slow_cold  20        -1 %   7     7          0           8.81            8.81
-slow_cold  10        +0 %   8     8          0           5.22            5.22
-slow_cold  12.5      +0 %   8     8          0           5.22            5.22
-slow_cold  15        +0 %   8     8          0           5.22            5.22
-slow_cold  17.5      +0 %   8     8          0           5.22            5.22
-slow_cold  20        +0 %   8     8          0           5.22            5.22
-slow_cold  10        +1 %   9     9          0           10.19           10.19
-slow_cold  12.5      +1 %   9     9          0           10.19           10.19
-slow_cold  15        +1 %   8     9          1           12.95           10.19
-slow_cold  17.5      +1 %   8     9          1           12.95           10.19
-slow_cold  20        +1 %   8     9          1           12.95           10.19
-fast_hot   10        -1 %   6     6          0           9.73            9.73
-fast_hot   12.5      -1 %   6     6          0           9.73            9.73
-fast_hot   15        -1 %   6     6          0           9.73            9.73
-fast_hot   17.5      -1 %   5     6          1           13.74           9.73
-fast_hot   20        -1 %   5     6          1           13.74           9.73
-fast_hot   10        +0 %   6     6          0           8.83            8.83
-fast_hot   12.5      +0 %   6     6          0           8.83            8.83
-fast_hot   15        +0 %   6     6          0           8.83            8.83
-fast_hot   17.5      +0 %   6     6          0           8.83            8.83
-fast_hot   20        +0 %   6     6          0           8.83            8.83
-fast_hot   10        +1 %   7     7          0           5.96            5.96
-fast_hot   12.5      +1 %   7     7          0           5.96            5.96
-fast_hot   15        +1 %   7     7          0           5.96            5.96
-fast_hot   17.5      +1 %   7     7          0           5.96            5.96
-fast_hot   20        +1 %   7     7          0           5.96            5.96
-=========  ========  =====  ====  =========  ==========  ==============  ===================
+=========  ========  ============  ====  =========  ==========  ==============  ===================
+corner     rise (K)  R2/R1 change  code  best code  code error  tempco (ppm/C)  best tempco (ppm/C)
+=========  ========  ============  ====  =========  ==========  ==============  ===================
+tt         10        -1 %          6     6          0           8.37            8.37
+tt         12.5      -1 %          6     6          0           8.37            8.37
+tt         15        -1 %          6     6          0           8.37            8.37
+tt         17.5      -1 %          6     6          0           8.37            8.37
+tt         20        -1 %          6     6          0           8.37            8.37
+tt         10        0 %           7     7          0           5.83            5.83
+tt         12.5      0 %           7     7          0           5.83            5.83
+tt         15        0 %           7     7          0           5.83            5.83
+tt         17.5      0 %           7     7          0           5.83            5.83
+tt         20        0 %           7     7          0           5.83            5.83
+tt         10        +1 %          8     8          0           10.74           10.74
+tt         12.5      +1 %          7     8          1           12.61           10.74
+tt         15        +1 %          7     8          1           12.61           10.74
+tt         17.5      +1 %          7     8          1           12.61           10.74
+tt         20        +1 %          7     8          1           12.61           10.74
+slow_cold  10        -1 %          7     7          0           8.81            8.81
+slow_cold  12.5      -1 %          7     7          0           8.81            8.81
+slow_cold  15        -1 %          7     7          0           8.81            8.81
+slow_cold  17.5      -1 %          7     7          0           8.81            8.81
+slow_cold  20        -1 %          7     7          0           8.81            8.81
+slow_cold  10        0 %           8     8          0           5.22            5.22
+slow_cold  12.5      0 %           8     8          0           5.22            5.22
+slow_cold  15        0 %           8     8          0           5.22            5.22
+slow_cold  17.5      0 %           8     8          0           5.22            5.22
+slow_cold  20        0 %           8     8          0           5.22            5.22
+slow_cold  10        +1 %          9     9          0           10.19           10.19
+slow_cold  12.5      +1 %          9     9          0           10.19           10.19
+slow_cold  15        +1 %          8     9          1           12.95           10.19
+slow_cold  17.5      +1 %          8     9          1           12.95           10.19
+slow_cold  20        +1 %          8     9          1           12.95           10.19
+fast_hot   10        -1 %          6     6          0           9.73            9.73
+fast_hot   12.5      -1 %          6     6          0           9.73            9.73
+fast_hot   15        -1 %          6     6          0           9.73            9.73
+fast_hot   17.5      -1 %          5     6          1           13.74           9.73
+fast_hot   20        -1 %          5     6          1           13.74           9.73
+fast_hot   10        0 %           6     6          0           8.83            8.83
+fast_hot   12.5      0 %           6     6          0           8.83            8.83
+fast_hot   15        0 %           6     6          0           8.83            8.83
+fast_hot   17.5      0 %           6     6          0           8.83            8.83
+fast_hot   20        0 %           6     6          0           8.83            8.83
+fast_hot   10        +1 %          7     7          0           5.96            5.96
+fast_hot   12.5      +1 %          7     7          0           5.96            5.96
+fast_hot   15        +1 %          7     7          0           5.96            5.96
+fast_hot   17.5      +1 %          7     7          0           5.96            5.96
+fast_hot   20        +1 %          7     7          0           5.96            5.96
+=========  ========  ============  ====  =========  ==========  ==============  ===================
 
 .. model record ends
+
+In the record above, the procedure picks the model's best code in 36 of the 45 cases and is one
+code off in the other 9. Each of those has R2/R1 1 % off and a rise of 12.5 K or more. The largest
+tempco at the procedure's code is 13.74 ppm/C (fast_hot, R2/R1 1 % low, 17.5 and 20 K), against
+the specification's 35 ppm/C.
 
 The planted fault
 -----------------
