@@ -89,7 +89,8 @@ tref       reference temperature (C)                           held      25     
 r1         R1, 18 segments (Ohm)                               design    25740      25740      25740
 rseg       one segment, 11 by 2 um of rppd (Ohm)               design    1430       1430       1430
 segments   segments of R2 at code 0                            design    71         71         71
-tc1, tc2   rppd temperature coefficients (1/K, 1/K^2)          kit       170e-6, 0.4e-6 at every corner
+tc1        rppd linear temperature coefficient (1/K)           kit       170e-6     170e-6     170e-6
+tc2        rppd quadratic temperature coefficient (1/K^2)      kit       0.4e-6     0.4e-6     0.4e-6
 k_div      VB over VREF, 20 of 23 divider units                design    0.869565   0.869565   0.869565
 =========  ==================================================  ========  =========  =========  =========
 
