@@ -87,7 +87,7 @@ other two corners into `model/params_*.json`, and `make model-record` writes the
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, scipy and pytest,
+The project needs ngspice 45 with d_cosim and OSDI, OpenVAF (for the model of VREF), Icarus Verilog, Python 3 with numpy, scipy and pytest,
 a Python with KLayout's `klayout.db` module (`PYTHON_EXE`), Magic and netgen (which `signoff`
 runs for extraction and LVS), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off
 command installed on the machine. `signoff run` prints one verdict on its last line. Only SIGNOFF PASS is signed off.
