@@ -58,6 +58,9 @@ In that run the benches took, at tt, slow_cold and fast_hot: testmode 647, 641 a
 heaterloop 57, 60 and 54 s, and supply 113 s (tt only). They ran side by side on 8 cores with the
 30 mismatch samples of tempco, and the whole of `.ci/run` took 16 min 22 s.
 
+The Verilog-A model of VREF and its agreement with the transistors (the bench `model`, outside the
+CI run above) are described in `doc/model.rst`.
+
 The crossing corners (fast and hot at low supply, passives against transistors, and others) are
 run outside CI by `make crossings` and recorded in `doc/crossings.rst`.
 
@@ -78,9 +81,14 @@ d_cosim and draw the core (`make layout`, which writes `build/gds/core.gds`) fir
 with its break moved, outside CI, by `make loop-crosscheck`. The sequencer's testbenches in Icarus
 (the bench `logic`, described in `doc/logic.rst`) run alone with `make logic`.
 
+`make model` compiles the Verilog-A model of VREF and writes the SystemVerilog include of its
+typical parameters. `make model-params` and `make model-params-corners` fit it at tt and at the
+other two corners into `model/params_*.json`, and `make model-record` writes the model record into
+`doc/model.rst`.
+
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, scipy and pytest,
+The project needs ngspice 45 with d_cosim and OSDI, OpenVAF (for the model of VREF), Icarus Verilog, Python 3 with numpy, scipy and pytest,
 a Python with KLayout's `klayout.db` module (`PYTHON_EXE`), Magic and netgen (which `signoff`
 runs for extraction and LVS), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off
 command installed on the machine. `signoff run` prints one verdict on its last line. Only SIGNOFF PASS is signed off.
@@ -92,6 +100,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|
 | `ip/` | one SPICE subcircuit a block (core, load, amp, bias, startup, heater, wires, tapbuf), the macro `bgr` and the whole IP `syltrimref` |
 | `rtl/` | the test-mode sequencer `trimseq` |
+| `model/` | the Verilog-A model of VREF, its fitted parameters and their writers |
 | `benches/` | the ngspice deck and the Python command benches that signoff runs, and one block bench (`benches/blocks/`) |
 | `python/syltrimref/` | the trim procedure and the measurements |
 | `tests/` | pytest cases; inputs written here go in `tests/cases/` |
