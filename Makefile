@@ -35,7 +35,7 @@ typical: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0
 
 # the sequencer's testbenches in Icarus around the VREF model
-logic:
+logic: model
 	$(SIGNOFF) sim $(CONFIG) logic
 
 # unit tests, then every configuration in signoff/ as a whole

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from syltrimref.procedure import CODES, ImplausibleReadings, choose_code  # noqa: E402
 
 BENCH = ROOT / "benches" / "logic"
+MODEL_PARAMETERS = ROOT / "build" / "model"
 RTL = [ROOT / "rtl" / "trimseq.sv"]
 STEPS = 2 * CODES
 
@@ -105,7 +106,9 @@ def run(command, folder):
 
 def simulate(name, sources, folder, plusargs=()):
     image = folder / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-I", BENCH, "-s", f"{name}_tb", "-o", image, *sources], folder)
+    if not (MODEL_PARAMETERS / "syltrimref_params.svh").is_file():
+        raise BenchError(f"no {MODEL_PARAMETERS / 'syltrimref_params.svh'}; run make model first")
+    run(["iverilog", "-g2012", "-Wall", "-I", BENCH, "-I", MODEL_PARAMETERS, "-s", f"{name}_tb", "-o", image, *sources], folder)
     output = run(["vvp", "-n", image, *plusargs], folder)
     (folder / f"{name}.log").write_text(output)
     return output

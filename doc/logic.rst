@@ -37,19 +37,12 @@ Python bench runs the procedure's ``choose_code`` on them. Its code must equal t
 code, the one whose heating difference is nearest zero. A refusal by the procedure counts as a
 failed check too, since the readings of a good sequence must always pass its plausibility rules.
 
-The model (``vref_model.sv`` and ``vref_pkg.sv``) follows the Brokaw form
-
-.. math::
-
-   V_{REF} = \frac{V_{BE}(T) + 2 \, (R_2(k)/R_1) \, V_T \ln 8}{k_{div}}
-
-where the heater's rise is added to T for the pair and for R1, whose TC sets the PTAT current.
-R2/R1 falls linearly with the code. The highest closed tap sets the code if several are on, and
-any unknown TAP or HEAT gives VREF = 0 with ``known`` low. Its parameters sit in
-``benches/logic/vref_params.svh``. For now they are placeholders chosen to land on the
-transistor figures at tt (VREF 1.200 V at code 7, 7.0 mV a code, the heating difference falling
-through zero at code 7.2 with a span of 5.3 mV at a 15 K rise). The tt fit of the Verilog-A
-model is meant to generate this file once the model is built.
+The model (``vref_model.sv`` and ``vref_pkg.sv``) uses the equations of the Verilog-A model
+(``doc/model.rst``) with its parameters fitted at tt. ``make model`` writes them from
+``model/params_tt.json`` into ``build/model/syltrimref_params.svh``, which the package includes,
+so the bench fails without it. The highest closed tap sets the code if several are on, and any
+unknown TAP or HEAT gives VREF = 0 with ``known`` low. With the tt parameters the model reads
+1.19815 V at code 7 and about 7.0 mV a code, and its heating difference crosses zero at code 7.
 
 Reset testbench
 ---------------

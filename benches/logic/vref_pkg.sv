@@ -3,29 +3,34 @@
 // Brokaw reference as a real-valued function of trim code and heater state
 package vref_pkg;
 
-    `include "vref_params.svh"
+    // fitted at tt by the Verilog-A model's bench, written by make model
+    `include "syltrimref_params.svh"
 
+    localparam real AmbientC = 25.0;
     localparam real BoltzmannOverCharge = 8.617333262e-5;
+    localparam real Celsius = 273.15;
 
-    function automatic real pair_vbe(input real kelvin);
-        real thermal_voltage, rise, current_ratio;
-        thermal_voltage = BoltzmannOverCharge * kelvin;
-        rise = kelvin - ReferenceK;
-
-        // R1 sets the PTAT current, so its TC reaches VBE
-        current_ratio = (kelvin / ReferenceK) / (1.0 + ResistorTc1 * rise + ResistorTc2 * rise * rise);
-
-        return GapV - (GapV - VbeAtReference) * kelvin / ReferenceK
-               - IsExponent * thermal_voltage * $ln(kelvin / ReferenceK)
-               + thermal_voltage * $ln(current_ratio);
-    endfunction
-
+    // the same equations as syltrimref.model.vref
     function automatic real level(input int code, input bit heated);
-        real kelvin, ratio;
-        kelvin = AmbientC + 273.15 + (heated ? HeaterRiseK : 0.0);
-        ratio = RatioCode0 - code * RatioStep;
-        return (pair_vbe(kelvin) + 2.0 * ratio * BoltzmannOverCharge * kelvin * $ln(8.0)) / DividerRatio
-               + (heated ? HeaterCouplingV : 0.0);
+        real ambient, core, t0, vt, vt0, scale, r1, segment, switch_r, shorted, r2, nf, vbe1;
+        ambient = AmbientC + Celsius;
+        core = ambient + (heated ? SYLTRIMREF_RISE : 0.0);
+        t0 = SYLTRIMREF_TREF + Celsius;
+        vt = BoltzmannOverCharge * core;
+        vt0 = BoltzmannOverCharge * t0;
+
+        // R2 of the code, the tap switch unheated
+        scale = 1.0 + SYLTRIMREF_TC1 * (core - t0) + SYLTRIMREF_TC2 * (core - t0) ** 2;
+        r1 = SYLTRIMREF_R1 * scale;
+        segment = SYLTRIMREF_RSEG * scale;
+        switch_r = SYLTRIMREF_RSWITCH * (1.0 + SYLTRIMREF_TCSWITCH * (ambient - t0));
+        shorted = (code > 0) ? code * segment * switch_r / (code * segment + switch_r) : 0.0;
+        r2 = (SYLTRIMREF_SEGMENTS - code) * segment + shorted;
+
+        nf = SYLTRIMREF_NF * (1.0 + SYLTRIMREF_TNF * (core - t0));
+        vbe1 = SYLTRIMREF_VG0 * (1.0 - core / t0) + SYLTRIMREF_VBE_REF * core / t0
+               - SYLTRIMREF_XTI * vt * $ln(core / t0) + vt * $ln((nf * vt) / (SYLTRIMREF_NF * vt0) / scale);
+        return (vbe1 + 2.0 * (r2 / r1) * nf * vt * $ln(8.0)) / SYLTRIMREF_K_DIV;
     endfunction
 
     function automatic real heating_difference(input int code);
