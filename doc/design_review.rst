@@ -59,7 +59,8 @@ First review
        rise), a project row.
    * - Two sequence passes of 50 us steps with a 1 MHz load outgrow the CI budget.
      - moderate
-     - 20 us steps.
+     - 20 us steps, since shortened to 12 us with 20 us kept for step 16 (see the design
+       notes).
      - ``testmode`` bench time at typical, in the README's results.
 
 Second review
@@ -157,5 +158,6 @@ settle it.
      - ``dc_gap`` row, printed at -20, 25 and 85 C.
    * - testmode took 612 s a corner against 480 s.
      - moderate
-     - See ``testmode_time`` in ``signoff/pending``.
+     - Steps of 12 us (20 us for step 16, where the heater turns on), shorter normal-mode runs,
+       the transients at trtol 7 and a temperature sweep without operating points.
      - The bench times in the README.

@@ -24,42 +24,48 @@ curvature peak near 32.5 C, the middle of the range.
 
 ## Results
 
-Every figure below comes from the transistor schematic. The core is drawn and passes DRC, LVS and
-its own balance rows (`signoff run signoff/core.toml`, SIGNOFF PASS), but the whole IP is not yet
-simulated with the extracted core (see `extracted_core` in `signoff/pending`). All figures come
-from `bash .ci/run` in a clean clone of commit 0781f9e on 2026-12-23, with an empty HOME (`signoff
-run signoff/syltrimref.toml`, whose table is `build/signoff/syltrimref/spec/table.md`). The commits
-after it change documents, the crossing configuration outside `signoff/` and the `crossings`
-target only. Every row not met, and every part not built, is listed in `signoff/pending`.
+All figures come from `bash .ci/run` in a clean clone of commit 332f4cb on 2026-12-23, with an
+empty HOME (`signoff run signoff/syltrimref.toml`, whose table is
+`build/signoff/syltrimref/spec/table.md`). The core (pair, R1, R2, trim array, heaters) is
+simulated from the Magic extraction of its drawn layout, which passes DRC, LVS and its own rows
+(`signoff run signoff/core.toml`, SIGNOFF PASS). The other analog blocks are not drawn and are
+simulated from their transistor netlists with estimated wire loads. The model's figures come from
+the Verilog-A model fitted at the same corner. The main configuration ends SIGNOFF OPEN, with the
+one unmet row and the open items in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
 
-| figure | bench | tt | slow_cold | fast_hot | specification |
+| figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| tempco after the procedure's code | tempco | 6.16 ppm/C | 5.59 ppm/C | 8.51 ppm/C | 35 ppm/C |
-| tempco, 30 mismatch seeds at tt, worst | tempco | 17.5 ppm/C | | | 60 ppm/C |
-| procedure's code and best code | tempco, testmode | 7 and 7 | 8 and 8 | 6 and 6 | |
+| tempco after the procedure's code | tempco | 6.16 ppm/C | 5.58 ppm/C | 8.51 ppm/C | 35 ppm/C |
+| tempco, 30 mismatch seeds at tt, worst | tempco | 15.9 ppm/C | | | 60 ppm/C |
 | code error in test mode | testmode | 0 | 0 | 0 | 1 code |
-| VREF read in normal mode at the code found | testmode | 1.1982 V | 1.1978 V | 1.2011 V | 1.194 to 1.206 V at tt, 1.188 to 1.212 V |
+| code error with the heating map's rises | tempco | 0 | 0 | 0 | 1 code (project row) |
+| VREF read in normal mode at the code found | testmode | 1.1981 V | 1.1978 V | 1.2011 V | 1.194 to 1.206 V at tt, 1.188 to 1.212 V |
 | heater power | testmode | 1.492 mW | 1.374 mW | 1.644 mW | 1.5 mW within 15 % (stretch) |
 | largest npn13G2 VCE, pair and each heater | testmode | 0.844 V | 0.843 V | 0.851 V | 1.3 V |
-| transient reading against DC, worst of 25 C sequence and -20, 25, 85 C | testmode | 40.7 uV | 27.0 uV | 63.5 uV | 100 uV (project row) |
-| heater-on coupling without heating | tempco | 9.8 uV | 31.9 uV | 14.3 uV | 30 uV (project row, unmet) |
+| transient reading against DC, worst of 25 C sequence and -20, 25, 85 C | testmode | 36.2 uV | 22.1 uV | 61.2 uV | 100 uV (project row) |
+| settling within a test-mode reading | testmode | 1.3 uV | 2.6 uV | 1.0 uV | 30 uV (project row) |
+| heater-on coupling without heating | tempco | 9.8 uV | 31.8 uV | 14.3 uV | 30 uV (project row, unmet) |
 | PSRR at 1 kHz, worst of codes 0 and 15 | psrr | 71.5 dB | 68.8 dB | 75.7 dB | 50 dB |
-| phase margin, worst of codes 0 and 15 | loop | 79.9 deg | 82.9 deg | 75.3 deg | 55 deg |
-| gain margin, worst of codes 0 and 15 | loop | 19.7 dB | 19.4 dB | 20.1 dB | 10 dB (project row) |
+| phase margin, worst of codes 0 and 15 | loop | 79.3 deg | 82.4 deg | 74.8 deg | 55 deg |
+| gain margin, worst of codes 0 and 15 | loop | 21.6 dB | 21.2 dB | 22.0 dB | 10 dB (project row) |
 | heater driver's phase margin | heaterloop | 75.3 deg | 74.6 deg | 76.7 deg | 55 deg (project row) |
-| heater power settled to 1 % after HEAT | heaterloop | 0.49 us | 0.66 us | 0.37 us | 5 us (project row) |
-| start-up error 50 us after the supply ramp | startup | 0.0008 % | 0.0008 % | 0.0025 % | 1 % |
-| worst of the other start-up cases (late VDDD, hot plug, supply steps, brown-out, start from 2.0 V) | startup | 0.020 % | 0.0052 % | 0.0062 % | 1 % (project rows) |
+| heater power settled to 1 % after HEAT | heaterloop | 0.48 us | 0.66 us | 0.36 us | 5 us (project row) |
+| start-up error 50 us after the supply ramp | startup | 0.0008 % | 0.0017 % | 0.0008 % | 1 % |
+| worst of the other start-up cases (late VDDD, hot plug, supply steps, brown-out, start from 2.0 V) | startup | 0.024 % | 0.0043 % | 0.0071 % | 1 % (project rows) |
 | start-up injector current in the live state | startup | 2e-29 uA | 1e-35 uA | 1e-23 uA | 0.1 uA (project row) |
 | supply current, heater off, sampling load running | supply | 17.5 uA | | | 40 uA at tt |
+| model against transistors, every code, -20 to 85 C | model | 0.070 mV | 0.057 mV | 0.132 mV | 0.3 mV |
+| model's VREF at its procedure's code | model | 1.19815 V | 1.19783 V | 1.20109 V | 1.188 to 1.212 V (project row) |
+| sequencer testbench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
+| routing violations, setup slack (slow), hold slack (fast), 5 % derate | flow | 0, 27.5 ns, 0.088 ns | | | 0, 0 ns, 0 ns |
 
-In that run the benches took, at tt, slow_cold and fast_hot: testmode 647, 641 and 662 s, tempco
-83, 86 and 236 s, startup 281, 263 and 349 s, loop 53, 46 and 259 s, psrr 18, 18 and 302 s,
-heaterloop 57, 60 and 54 s, and supply 113 s (tt only). They ran side by side on 8 cores with the
-30 mismatch samples of tempco, and the whole of `.ci/run` took 16 min 22 s.
-
-The Verilog-A model of VREF and its agreement with the transistors (the bench `model`, outside the
-CI run above) are described in `doc/model.rst`.
+In that run `.ci/run` took 33 min 10 s on 8 cores, against the 30 minutes that CI aims at. The
+benches took, at tt, slow_cold and fast_hot: testmode 582, 582 and 588 s, tempco 124, 122 and
+137 s, startup 659, 838 and 743 s, loop 79, 78 and 484 s, psrr 43, 45 and 606 s, heaterloop 61,
+58 and 68 s, model 127, 128 and 433 s, supply 163 s, flow 138 s and logic 1 s, side by side with
+the 30 mismatch samples of tempco, and the three faults took 400 s after them. The model bench at
+fast_hot has since been shortened to 169 s run alone (it now changes code inside its sweeps, as
+the tempco sweep does).
 
 The crossing corners (fast and hot at low supply, passives against transistors, and others) are
 run outside CI by `make crossings` and recorded in `doc/crossings.rst`.
@@ -84,11 +90,15 @@ with its break moved, outside CI, by `make loop-crosscheck`. The sequencer's tes
 `make model` compiles the Verilog-A model of VREF and writes the SystemVerilog include of its
 typical parameters. `make model-params` and `make model-params-corners` fit it at tt and at the
 other two corners into `model/params_*.json`, and `make model-record` writes the model record into
-`doc/model.rst`.
+`doc/model.rst`. `make flow` runs the sequencer through the stock OpenROAD flow (`doc/flow.rst`).
+The datasheet's curves are drawn from a signoff run's folders by `python3 doc/datasheet_plots.py
+LABEL build/signoff/syltrimref` (it needs matplotlib, which `requirements.txt` lists).
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and OSDI, OpenVAF (for the model of VREF), Icarus Verilog, Python 3 with numpy, scipy and pytest,
+The project needs ngspice 45 with d_cosim and OSDI, OpenVAF (for the model of VREF), Icarus Verilog,
+the OpenROAD flow scripts under `FLOW_HOME` with OpenROAD and yosys, Python 3 with numpy, scipy,
+matplotlib and pytest,
 a Python with KLayout's `klayout.db` module (`PYTHON_EXE`), Magic and netgen (which `signoff`
 runs for extraction and LVS), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off
 command installed on the machine. `signoff run` prints one verdict on its last line. Only SIGNOFF PASS is signed off.
@@ -106,4 +116,5 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `tests/` | pytest cases; inputs written here go in `tests/cases/` |
 | `layout/` | the klayout.db script that draws the core |
 | `signoff/` | the configurations (`syltrimref.toml` for the whole IP, `core.toml` for the drawn core), the locked limits and the pending list |
-| `doc/` | design review, design notes and the core's layout |
+| `flow/` | the sequencer's settings for the stock OpenROAD flow and its timing script |
+| `doc/` | datasheet, design review, design notes, the core's layout, the model, the logic and the flow, and the datasheet's plots |
