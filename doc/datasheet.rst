@@ -90,7 +90,7 @@ Characteristics
 ---------------
 
 Every figure below comes from ``signoff run signoff/syltrimref.toml`` in the CI run of commit
-332f4cb (``bash .ci/run`` in a clean clone with an empty HOME). The core (pair, R1, R2, trim
+ee4bfc3 (``bash .ci/run`` in a clean clone with an empty HOME). The core (pair, R1, R2, trim
 array and heaters) is simulated from its Magic extraction of the layout drawn by
 ``layout/core.py``. The load, amplifier, bias, start-up, heater driver and buffers are not drawn
 and are simulated from their transistor netlists with estimated wire loads. Model figures come
@@ -237,7 +237,7 @@ Curves
 ------
 
 The curves are drawn by ``doc/datasheet_plots.py`` from the run folders of the CI run of commit
-332f4cb, whose label each plot carries.
+ee4bfc3, whose label each plot carries.
 
 .. figure:: plots/vref_codes.png
 

@@ -24,7 +24,7 @@ curvature peak near 32.5 C, the middle of the range.
 
 ## Results
 
-All figures come from `bash .ci/run` in a clean clone of commit 332f4cb on 2026-12-23, with an
+All figures come from `bash .ci/run` in a clean clone of commit ee4bfc3 on 2026-12-23, with an
 empty HOME (`signoff run signoff/syltrimref.toml`, whose table is
 `build/signoff/syltrimref/spec/table.md`). The core (pair, R1, R2, trim array, heaters) is
 simulated from the Magic extraction of its drawn layout, which passes DRC, LVS and its own rows
@@ -59,13 +59,12 @@ one unmet row and the open items in `signoff/pending`. The datasheet is `doc/dat
 | sequencer testbench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
 | routing violations, setup slack (slow), hold slack (fast), 5 % derate | flow | 0, 27.5 ns, 0.088 ns | | | 0, 0 ns, 0 ns |
 
-In that run `.ci/run` took 33 min 10 s on 8 cores, against the 30 minutes that CI aims at. The
-benches took, at tt, slow_cold and fast_hot: testmode 582, 582 and 588 s, tempco 124, 122 and
-137 s, startup 659, 838 and 743 s, loop 79, 78 and 484 s, psrr 43, 45 and 606 s, heaterloop 61,
-58 and 68 s, model 127, 128 and 433 s, supply 163 s, flow 138 s and logic 1 s, side by side with
-the 30 mismatch samples of tempco, and the three faults took 400 s after them. The model bench at
-fast_hot has since been shortened to 169 s run alone (it now changes code inside its sweeps, as
-the tempco sweep does).
+In that run `.ci/run` took 27 min 24 s on 8 cores. The benches took, at tt, slow_cold and
+fast_hot: testmode 541, 544 and 560 s, tempco 118, 116 and 126 s, startup 591, 794 and 691 s,
+loop 79, 72 and 461 s, psrr 48, 46 and 573 s, heaterloop 63, 57 and 70 s, model 107, 122 and
+195 s, supply 160 s, flow 151 s and logic 1 s, side by side with the 30 mismatch samples of
+tempco, and the three faults took 325 s after them. The commits after ee4bfc3 change documents
+and plots only.
 
 The crossing corners (fast and hot at low supply, passives against transistors, and others) are
 run outside CI by `make crossings` and recorded in `doc/crossings.rst`.
