@@ -10,7 +10,7 @@ RTL_SOURCES := rtl/trimseq.sv
 OPENVAF  ?= openvaf
 
 .PHONY: rtl layout flow setup typical logic test loop-crosscheck crossings model model-params \
-        model-params-corners model-record clean
+        model-params-corners model-record level-target clean
 
 rtl: $(BUILD)/rtl/trimseq.vvp
 
@@ -93,6 +93,18 @@ model-params-%: setup layout
 model-record: setup
 	$(PYTHON) model/record.py model/params_tt.json model/params_slow_cold.json \
 	  model/params_fast_hot.json --doc doc/model.rst
+
+# The level trim's target, VREF at 25 C at the fractional code of least box tempco at tt, written
+# to the committed python/syltrimref/level_target.json. The bench's own level figures need the
+# committed target, so this checks the table that the bench writes from its guarded sweeps rather
+# than the bench's exit status.
+LEVEL_RUN := $(BUILD)/level/spec/tempco/tt/vref_table.json
+
+level-target: setup rtl layout
+	rm -rf $(BUILD)/level
+	-$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0 --out $(BUILD)/level
+	$(PYTHON) python/syltrimref/level_target.py $(LEVEL_RUN) python/syltrimref/level_target.json \
+	  --by "make level-target (signoff sim ... tempco --corner tt)"
 
 clean:
 	rm -rf $(BUILD)

@@ -2,28 +2,17 @@
 """Writes the model's parameter files: the fitted JSON of a corner, and the SystemVerilog include."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from syltrimref import model  # noqa: E402
+from syltrimref import generated, model  # noqa: E402
 
 
 def commit():
-    """The checked-out commit, marked when the tree holds changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, check=True,
-                              capture_output=True, text=True).stdout.strip()
-        # the parameter files are this script's own output, so a fresh one does not count
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                  ":(exclude)model/params_*.json"], cwd=ROOT,
-                                 check=True, capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise SystemExit(f"params: git cannot name the commit: {error}") from None
-    return f"{head} with uncommitted changes" if changed else head
+    return generated.commit(ROOT, "model/params_*.json")
 
 
 def main():

@@ -7,10 +7,12 @@ from syltrimref import (
     best_code,
     box_tempco_ppm,
     error_pct,
+    fractional_best_code,
     heating_difference,
     period_average,
     read_wrdata,
     settling_drift,
+    vref_at,
 )
 
 # Box tempco
@@ -353,3 +355,130 @@ def test_error_pct_divides_by_final():
 def test_error_pct_bad_input_raises(value, final):
     with pytest.raises(ValueError):
         error_pct(value, final)
+
+
+# Fractional best code
+
+GRID = [-20.0 + 5.0 * step for step in range(22)]
+
+
+def peaked_vref(code, temperature, hottest=73.7, spacing=5.0, curvature=2e-6, ladder=6.8e-3):
+    # The peak moves 5 K a code and sits mid-range (32.5 C) at code (73.7 - 32.5) / 5 = 8.24.
+    peak = hottest - spacing * code
+    return 1.2 - ladder * (code - 8.24) - curvature * (temperature - peak) ** 2
+
+
+def peaked_table(**options):
+    return [[peaked_vref(code, temperature, **options) for temperature in GRID] for code in range(16)]
+
+
+def test_fractional_best_code_known_answer():
+    code, tempco = fractional_best_code(GRID, peaked_table())
+    assert code == pytest.approx(8.24, abs=1e-6)
+
+    # At the best code the box spans 2e-6 V/K^2 * (52.5^2 - 2.5^2) K^2 = 5.5 mV.
+    table = np.array(peaked_table())
+    curve = 0.76 * table[8] + 0.24 * table[9]
+    assert np.ptp(curve) == pytest.approx(5.5e-3, rel=1e-9)
+    assert tempco == pytest.approx(5.5e-3 / (curve.mean() * 105.0) * 1e6, rel=1e-9)
+    assert tempco == pytest.approx(43.72, abs=0.01)
+
+
+def test_fractional_best_code_is_not_the_nearest_integer_code():
+    table = peaked_table()
+    code, tempco = fractional_best_code(GRID, table)
+    integer_code, integer_tempco = best_code(GRID, np.array(table))
+
+    assert integer_code == 8
+    assert abs(code - integer_code) > 0.2
+    assert integer_tempco - tempco > 2.0
+
+
+@pytest.mark.parametrize("hottest, expected", [(73.7, 8.24), (52.1, 3.92), (103.9, 14.28)])
+def test_fractional_best_code_mirrors_with_reversed_codes(hottest, expected):
+    table = peaked_table(hottest=hottest)
+    code, tempco = fractional_best_code(GRID, table)
+    mirrored_code, mirrored_tempco = fractional_best_code(GRID, table[::-1])
+
+    assert code == pytest.approx(expected, abs=1e-6)
+    assert mirrored_code == pytest.approx(15.0 - expected, abs=1e-6)
+    assert mirrored_tempco == pytest.approx(tempco, rel=1e-9)
+
+
+def test_fractional_best_code_at_an_end():
+    code, _ = fractional_best_code(GRID, peaked_table(hottest=20.0))
+    assert code == 0.0
+    code, _ = fractional_best_code(GRID, peaked_table(hottest=120.0))
+    assert code == 15.0
+
+
+def broken_tables():
+    table = peaked_table()
+    ragged = [list(row) for row in table]
+    ragged[6] = ragged[6][:-1]
+    not_finite = [list(row) for row in table]
+    not_finite[4][10] = math.nan
+    missing = [list(row) for row in table]
+    missing[12][3] = None
+    text = [list(row) for row in table]
+    text[0][0] = "1.2"
+    return [
+        ("15 codes", GRID, table[:15]),
+        ("17 codes", GRID, table + [table[-1]]),
+        ("ragged", GRID, ragged),
+        ("nan", GRID, not_finite),
+        ("none", GRID, missing),
+        ("string", GRID, text),
+        ("short grid", GRID[:-1], table),
+        ("long grid", GRID + [90.0], table),
+        ("falling grid", GRID[::-1], table),
+        ("nan grid", [math.nan] + GRID[1:], table),
+        ("flat table", GRID, table[0]),
+    ]
+
+
+@pytest.mark.parametrize("case, temperatures, table", broken_tables(), ids=[case[0] for case in broken_tables()])
+def test_fractional_best_code_bad_input_raises(case, temperatures, table):
+    with pytest.raises(ValueError):
+        fractional_best_code(temperatures, table)
+
+
+# VREF at a fractional code
+
+def plane_table():
+    return [[1.25 - 6.8e-3 * code + 1e-5 * (temperature - 25.0) for temperature in GRID] for code in range(16)]
+
+
+def test_vref_at_is_linear_in_code_and_temperature():
+    assert vref_at(GRID, plane_table(), 3.25, 26.0) == pytest.approx(1.25 - 6.8e-3 * 3.25 + 1e-5, abs=1e-12)
+    assert vref_at(GRID, plane_table(), 3.25) == pytest.approx(1.25 - 6.8e-3 * 3.25, abs=1e-12)
+
+
+def test_vref_at_table_corners():
+    table = plane_table()
+    assert vref_at(GRID, table, 0, -20.0) == table[0][0]
+    assert vref_at(GRID, table, 15, 85.0) == table[15][-1]
+    assert vref_at(GRID, table, 15.0, 25.0) == table[15][9]
+
+
+def test_vref_at_between_codes_of_a_curved_table():
+    # Linear in code, not the curve's own value at 8.24
+    expected = 0.76 * peaked_vref(8, 25.0) + 0.24 * peaked_vref(9, 25.0)
+    assert vref_at(GRID, peaked_table(), 8.24) == pytest.approx(expected, abs=1e-12)
+    assert vref_at(GRID, peaked_table()[::-1], 15 - 8.24) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "code, temperature",
+    [(3.0, -20.5), (3.0, 85.5), (-0.01, 25.0), (15.01, 25.0), (math.nan, 25.0), (3.0, math.nan),
+     (None, 25.0), (True, 25.0), ("3", 25.0), (3.0, "25")],
+)
+def test_vref_at_outside_the_table_raises(code, temperature):
+    with pytest.raises(ValueError):
+        vref_at(GRID, plane_table(), code, temperature)
+
+
+@pytest.mark.parametrize("case, temperatures, table", broken_tables(), ids=[case[0] for case in broken_tables()])
+def test_vref_at_bad_table_raises(case, temperatures, table):
+    with pytest.raises(ValueError):
+        vref_at(temperatures, table, 3.0)

@@ -1,9 +1,14 @@
+import json
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from syltrimref import ImplausibleReadings, TrimResult, best_code, choose_code, find_crossing
+from syltrimref import ImplausibleReadings, TrimResult, best_code, choose_code, find_crossing, level_code
+from syltrimref.level_target import KEYS, read_target, target_json
 
 ROOM = 25.0
 HEATED = 40.0
@@ -320,3 +325,199 @@ def test_find_crossing_interpolates():
     assert find_crossing([3e-3, 1e-3, -3e-3]) == pytest.approx(1.25)
     assert find_crossing([3e-3, 2e-3, 1e-3]) is None
     assert find_crossing([-1e-3, -2e-3]) is None
+
+
+# Level trim
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCRIPT = Path(__file__).resolve().parent.parent / "python" / "syltrimref" / "level_target.py"
+
+
+def binary_ladder():
+    # Steps of 1/128 V keep the midpoints between codes exact.
+    return [1.25 - code / 128 for code in range(16)]
+
+
+def test_level_code_known_answer():
+    v_off, _ = sweep(71.5)
+    assert level_code(v_off, v_off[5]) == 5
+    assert level_code(v_off, v_off[5] + 1e-3) == 5
+    assert level_code(v_off, v_off[5] - 1e-3) == 5
+    assert level_code(np.array(v_off), np.float64(v_off[11])) == 11
+
+
+@pytest.mark.parametrize("offset, code", [(0.1e-3, 7), (-0.1e-3, 8), (3.8e-3, 7), (-3.8e-3, 8)])
+def test_level_code_takes_the_nearer_code(offset, code):
+    v_off = binary_ladder()
+    middle = (v_off[7] + v_off[8]) / 2
+    assert level_code(v_off, middle + offset) == code
+
+
+def test_level_code_tie_takes_the_lower_code():
+    v_off = binary_ladder()
+    middle = (v_off[7] + v_off[8]) / 2
+    assert v_off[7] - middle == middle - v_off[8]
+    assert level_code(v_off, middle) == 7
+
+
+@pytest.mark.parametrize("target, code", [(1.5, 0), (binary_ladder()[0] + 1e-3, 0), (1.0, 15), (binary_ladder()[15] - 1e-3, 15)])
+def test_level_code_beyond_the_ends(target, code):
+    assert level_code(binary_ladder(), target) == code
+
+
+def test_level_code_ladder_limits_are_parameters():
+    v_off = binary_ladder()
+    with pytest.raises(ImplausibleReadings, match="v_off step"):
+        level_code(v_off, 1.2, step_max=7e-3)
+    assert level_code(v_off, 1.2, step_max=8e-3) == 6
+
+
+@pytest.mark.parametrize(
+    "readings",
+    [
+        binary_ladder()[:15],
+        binary_ladder() + [1.1],
+        binary_ladder()[:9] + [math.nan] + binary_ladder()[10:],
+        binary_ladder()[:9] + ["1.18"] + binary_ladder()[10:],
+        binary_ladder()[:9] + [None] + binary_ladder()[10:],
+        "1.2" * 16,
+        [binary_ladder()[15]] + binary_ladder()[:15],
+        binary_ladder()[:9] + binary_ladder()[8:15],
+    ],
+    ids=["missing", "extra", "nan", "string", "none", "text", "slipped", "repeated"],
+)
+def test_level_code_bad_readings_raise(readings):
+    with pytest.raises(ImplausibleReadings):
+        level_code(readings, 1.2)
+
+
+@pytest.mark.parametrize("target", [math.nan, math.inf, None, "1.2", True])
+def test_level_code_bad_target_raises(target):
+    with pytest.raises(ValueError, match="target"):
+        level_code(binary_ladder(), target)
+
+
+# Level target
+
+TEMPCO_GRID = [-20.0 + 5.0 * step for step in range(22)]
+
+
+def level_vref(code, temperature):
+    # The peak sits mid-range (32.5 C) at code 8.24.
+    return 1.2 - LADDER * (code - 8.24) - 2e-6 * (temperature - (73.7 - 5.0 * code)) ** 2
+
+
+def write_table(folder, corner="tt", **changes):
+    record = {
+        "corner": corner,
+        "temperatures": TEMPCO_GRID,
+        "vref": [[level_vref(code, temperature) for temperature in TEMPCO_GRID] for code in range(16)],
+    }
+    record.update(changes)
+    path = folder / "vref_table.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_level_target_from_a_tt_table(tmp_path):
+    record = json.loads(target_json(write_table(tmp_path), "make level-target"))
+
+    assert tuple(record) == KEYS
+    assert record["generated"] == "by make level-target; do not edit"
+    assert record["corner"] == "tt"
+    assert record["fractional_code"] == pytest.approx(8.24, abs=1e-6)
+    assert record["tempco_ppm"] == pytest.approx(43.72, abs=0.01)
+    expected = 0.76 * level_vref(8, ROOM) + 0.24 * level_vref(9, ROOM)
+    assert record["target_v"] == pytest.approx(expected, abs=1e-12)
+
+
+def test_level_target_round_trip(tmp_path):
+    text = target_json(write_table(tmp_path), "make level-target")
+    target = tmp_path / "level_target.json"
+    target.write_text(text)
+    assert read_target(target) == json.loads(text)["target_v"]
+
+
+def test_level_target_from_a_tt_table_picks_the_nearest_code(tmp_path):
+    target = tmp_path / "level_target.json"
+    target.write_text(target_json(write_table(tmp_path), "make level-target"))
+    v_off = [level_vref(code, ROOM) for code in range(16)]
+    assert level_code(v_off, read_target(target)) == 8
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [
+        {"corner": "slow_cold"},
+        {"corner": None},
+        {"vref": None},
+        {"temperatures": TEMPCO_GRID[:-1]},
+        {"temperatures": [30.0 + 5.0 * step for step in range(22)]},
+    ],
+    ids=["other corner", "no corner", "no vref", "short grid", "no 25 C"],
+)
+def test_level_target_refuses_table(tmp_path, changes):
+    with pytest.raises(ValueError):
+        target_json(write_table(tmp_path, **changes), "make level-target")
+
+
+def test_level_target_refuses_missing_and_garbled_tables(tmp_path):
+    with pytest.raises(ValueError, match="does not exist"):
+        target_json(tmp_path / "vref_table.json", "make level-target")
+    (tmp_path / "vref_table.json").write_text('{"corner": "tt", "temperatures": [')
+    with pytest.raises(ValueError, match="not JSON"):
+        target_json(tmp_path / "vref_table.json", "make level-target")
+    (tmp_path / "vref_table.json").write_text('{"corner": "tt", "temperatures": []}')
+    with pytest.raises(ValueError, match="vref"):
+        target_json(tmp_path / "vref_table.json", "make level-target")
+
+
+def test_read_target_case():
+    assert read_target(CASES / "level_target_good.json") == 1.2004
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("level_target_slow_cold.json", "corner"),
+        ("level_target_no_target.json", "target_v"),
+        ("level_target_garbled.json", "not JSON"),
+        ("level_target_absent.json", "does not exist"),
+    ],
+)
+def test_read_target_bad_file_raises(name, message):
+    with pytest.raises(ValueError, match=message):
+        read_target(CASES / name)
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [{"target_v": None}, {"target_v": "1.2"}, {"tempco_ppm": math.nan}, {"fractional_code": 15.5},
+     {"fractional_code": True}, {"spare": 1}],
+)
+def test_read_target_bad_value_raises(tmp_path, changes):
+    record = json.loads((CASES / "level_target_good.json").read_text())
+    record.update(changes)
+    path = tmp_path / "level_target.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        read_target(path)
+
+
+def test_level_target_script(tmp_path):
+    output = tmp_path / "out" / "level_target.json"
+    subprocess.run([sys.executable, str(SCRIPT), str(write_table(tmp_path)), str(output), "--by", "make level-target"],
+                   check=True, capture_output=True, text=True)
+    record = json.loads(output.read_text())
+    assert record["generated"].startswith("by make level-target at commit ")
+    assert record["generated"].endswith("; do not edit")
+    assert read_target(output) == record["target_v"]
+
+
+def test_level_target_script_refuses_other_corner(tmp_path):
+    output = tmp_path / "level_target.json"
+    done = subprocess.run([sys.executable, str(SCRIPT), str(write_table(tmp_path, corner="fast_hot")), str(output),
+                           "--by", "make level-target"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "fast_hot" in done.stderr
+    assert not output.exists()

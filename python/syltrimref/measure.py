@@ -9,6 +9,8 @@ from typing import Mapping, Sequence
 
 import numpy as np
 
+from .procedure import CODES
+
 
 def _numbers(name: str, values) -> np.ndarray:
     # Go through the dtype so that None, booleans and numeric strings are refused, not converted.
@@ -86,6 +88,58 @@ def best_code(
         if best is None or tempco < best[1]:
             best = (code, tempco)
     return best
+
+
+def _code_table(temperatures: Sequence[float], table) -> tuple[np.ndarray, np.ndarray]:
+    temperature = _finite_vector("temperatures", temperatures, minimum=3)
+    if not np.all(np.diff(temperature) > 0):
+        raise ValueError("temperatures must be strictly increasing")
+    volts = _numbers("table", table)
+    if volts.ndim != 2 or volts.shape[0] != CODES:
+        raise ValueError(f"table must be {CODES} codes x temperatures, got shape {volts.shape}")
+    if volts.shape[1] != temperature.size:
+        raise ValueError(f"{temperature.size} temperatures but {volts.shape[1]} vref values a code")
+    if not np.all(np.isfinite(volts)):
+        raise ValueError("table contains a value that is not finite")
+    return temperature, volts
+
+
+def fractional_best_code(temperatures: Sequence[float], table) -> tuple[float, float]:
+    """Fractional code of least box tempco and that tempco, the lower code on a tie.
+
+    VREF between two codes is taken linear in the code at every temperature."""
+    temperature, volts = _code_table(temperatures, table)
+
+    # Between two codes the box height is piecewise linear in x and the mean is linear, so the
+    # ratio is least at an end or where two temperatures' lines cross. We try exactly those x.
+    first, second = np.triu_indices(temperature.size, 1)
+    best = None
+    for code in range(CODES - 1):
+        low, rise = volts[code], volts[code + 1] - volts[code]
+        slope = rise[first] - rise[second]
+        parallel = slope == 0.0
+        crossings = (low[second] - low[first])[~parallel] / slope[~parallel]
+        crossings = crossings[(crossings > 0.0) & (crossings < 1.0)]
+        for t in np.unique(np.concatenate(([0.0, 1.0], crossings))):
+            tempco = box_tempco_ppm(temperature, low + t * rise)
+            if best is None or tempco < best[1]:
+                best = (float(code + t), tempco)
+    return best
+
+
+def vref_at(temperatures: Sequence[float], table, code: float, temperature: float = 25.0) -> float:
+    """VREF at a fractional code and a temperature, linear in both between the table's points."""
+    grid, volts = _code_table(temperatures, table)
+    code = _finite_scalar("code", code)
+    temperature = _finite_scalar("temperature", temperature)
+    if not 0.0 <= code <= CODES - 1:
+        raise ValueError(f"code {code!r} is outside 0 to {CODES - 1}")
+    if not grid[0] <= temperature <= grid[-1]:
+        raise ValueError(f"temperature {temperature!r} C is outside the table's {grid[0]:g} to {grid[-1]:g} C")
+
+    lower = min(int(math.floor(code)), CODES - 2)
+    row = volts[lower] + (code - lower) * (volts[lower + 1] - volts[lower])
+    return float(np.interp(temperature, grid, row))
 
 
 def heating_difference(v_off: Sequence[float], v_on: Sequence[float]) -> tuple[float, ...]:

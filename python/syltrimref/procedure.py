@@ -1,4 +1,4 @@
-"""Trim code selection from the heater-off and heater-on code sweeps."""
+"""Trim code selection, from the heater-off and heater-on sweeps or from the unheated level alone."""
 
 from __future__ import annotations
 
@@ -110,3 +110,21 @@ def choose_code(
     # No sign change, take the nearer end
     code = 0 if abs(d[0]) <= abs(d[-1]) else CODES - 1
     return TrimResult(code=code, crossing=None, outside=True, difference=d)
+
+
+def level_code(
+    v_off: Sequence[float],
+    target: float,
+    *,
+    step_min: float = 4e-3,
+    step_max: float = 10e-3,
+) -> int:
+    """Code whose unheated reading at 25 C lies nearest target (volts)."""
+    off = _readings("v_off", v_off)
+    _check_ladder("v_off", off, step_min, step_max)
+    if isinstance(target, bool) or not isinstance(target, Real) or not math.isfinite(target):
+        raise ValueError(f"target is not a finite number: {target!r}")
+
+    # An exact tie takes the lower code, the higher VREF of the two.
+    distances = [abs(value - target) for value in off]
+    return min(range(CODES), key=lambda code: (distances[code], code))
