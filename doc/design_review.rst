@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work, and a second set of cases was read against it
 later. Each finding below names the case that fails, how serious it is, what was done, and the
-test or run that covers it. Where the covering part is not built yet, the row says what it waits
-for, and the same item stands in ``signoff/pending``.
+test or run that covers it. Where the covering part is not built yet, the row says so, and the
+same item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -40,7 +40,9 @@ First review
      - serious
      - Placement rule for the drawn core (Q1 spread to match Q2's second moment, heaters on all
        four sides, R1 and R2 interdigitated).
-     - Waits for the drawn core and its 1/r tempco run (pending).
+     - ``tests/test_heating.py`` and ``tests/test_layout.py`` (the map of the drawn positions),
+       and the ``heating_map_code_error`` row at every corner, where the tempco bench trims with
+       every pair unit and PTAT resistor heated as the drawn core's map gives.
    * - The procedure returns a code from the readings of a broken part (a slipped step at step
        16, or a dead heater).
      - serious
@@ -84,14 +86,17 @@ Second review
        ``final_error_pct`` (a project row).
    * - The planned Q1 placement misses the 10 mK heating match about tenfold.
      - serious
-     - Not fixed yet. The 1/r map must be run before the array is fixed, and unit, dummy and
-       heater positions chosen until Q1 and Q2 differ by less than 10 mK.
-     - Waits for the drawn core (pending).
+     - The 1/r map was run before the array was fixed. Q1's units sit on the diagonal at
+       +-0.5 and +-2.5 pitches with the heaters on four sides, and the map gives 0.54 mK between
+       Q1 and Q2 with the driver at 1.7 mW (``doc/layout.rst``).
+     - ``tests/test_layout.py`` (the drawn positions against 10 mK) and the
+       ``heating_map_code_error`` row at every corner.
    * - Start-up misses 1 % when VDDD comes from a regulator referenced to VREF.
      - moderate
      - Accepted as stated: VDDD must come from a source independent of VREF and be valid by the
-       end of the VDD ramp. The datasheet will say so and drop the regulator case.
-     - ``startup`` figure ``late_error_pct`` shows the cost of a late VDDD. Datasheet pending.
+       end of the VDD ramp. The datasheet's operating conditions say so.
+     - ``startup_late_vddd`` row (VREF within 1 % 50 us after a VDDD that arrives 100 us late)
+       at every corner.
    * - Returning Cc to the PMOS cascode source does not help PSRR by itself, because that node
        moves with VDD.
      - serious
@@ -161,3 +166,70 @@ settle it.
      - Steps of 12 us (20 us for step 16, where the heater turns on), shorter normal-mode runs,
        the transients at trtol 7 and a temperature sweep without operating points.
      - The bench times in the README.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the work beyond the specification (trim on silicon, the drawn macro, on-chip code
+search) was read against the built design at commit 5de1110 by hand calculation from the project
+files and the kit's model cards, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The conduction estimate took the heaters' 1.5 mW at the pair only. HEAT adds about
+       2.7 mW to the supply at tt, and the whole die and package warm with it, four to eight
+       times the local rise once settled but only about 7 mK at the tester's 5 ms wait.
+     - serious
+     - Three terms printed apart: the local rise at the pair (heaters and driver), the die's
+       uniform rise at the wait, and the settled package rise for 50 to 100 K/W. The package
+       power is VDD times the change of I(VDD) with HEAT.
+     - ``tests/test_heating.py`` (one source at a known distance, two sources, the die and
+       package terms), and the tempco bench's ``package_mw``, ``local_rise_mk``,
+       ``die_rise_mk`` and ``package_rise_*_k`` figures with their steps at every corner.
+   * - The bound on the reading noise holds only under the specification's thermal model, and
+       it treated d(k) as two independent readings.
+     - serious
+     - The noise of d(k) from the spectrum with the readings' spacing, and a bound for each
+       procedure.
+     - Not built yet: the noise bench and its row (``noise_bench`` in ``signoff/pending``).
+   * - A level-trim target taken at the integer best code at tt carries that code's fractional
+       error to every corner. The amplifier's offset moves the level trim's code and not the
+       heating procedure's, and the kit's corners hold EA fixed.
+     - serious
+     - The target is VREF at 25 C at the fractional code of least box tempco in the tt sweep,
+       written by ``make level-target`` from a named run. The seeds' misses are read against the
+       offset, and the datasheet says that silicon's target must come from characterised parts.
+     - ``tests/test_procedure.py`` and ``tests/test_measure.py`` (the level code and the
+       fractional best code), the tempco bench's ``level_code``, ``level_code_error`` and
+       ``level_tempco_ppm`` at every corner and mismatch seed, and the ``level_tempco`` row.
+   * - Extracting three more blocks into every bench has no time budget, and the heatable
+       netlist drops only the core's shorted dummies.
+     - serious
+     - Each configuration's time measured before and after the drawing, shorted dummies of the
+       new blocks dropped as the core's are, C-only extraction.
+     - Not built yet: the load, amplifier and bias are not drawn (``drawn_blocks`` in
+       ``signoff/pending``). CI's bench times stand in the README.
+   * - An rppd check without DC current shows only its thermal noise, not its flicker.
+     - moderate
+     - The check runs at two DC currents against the closed form.
+     - Not built yet (``noise_bench`` in ``signoff/pending``).
+   * - A drawn amplifier that joins OUT and CL inside fails LVS against the two-port subcircuit
+       and leaves the loop bench nowhere to break the loop.
+     - moderate
+     - OUT and CL stay separate pins of the amplifier, joined in ``bgr``.
+     - ``ip/amp.spice`` and ``ip/bgr.spice`` keep them apart today. LVS of the drawn amplifier
+       waits for its layout (``drawn_blocks`` in ``signoff/pending``).
+   * - A dummy diode or a held sample of VREF on chip cannot resolve the heating signal that
+       conduction gives (the die's uniform rise reaches the diode too, and 10 pF of kT/C is
+       20 uV rms against about 1 uV a code).
+     - moderate
+     - An on-chip search first needs a larger heating signal, then a held-sample comparison
+       sized from kT/C.
+     - None. The on-chip search is later work beyond the specification and is not built. The
+       datasheet's trim section gives the heating signal it would need.
