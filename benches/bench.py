@@ -76,13 +76,18 @@ def live_hints(head, folder, code=7, heat=0, ip="syltrimref", start=None):
                        ".control", f"tran 0.1u {SETTLE_TIME:g} {SETTLE_TIME - 1e-6:g} uic",
                        "set filetype=ascii", f"write {name}.raw", ".endc", ".end", ""])
     run(deck, folder, name)
-    point = last_point(folder / f"{name}.raw")
-    # every circuit node, the supplies' own included; device-internal nodes are not accepted
-    lines = [f".nodeset {node}={value:.5g}" for node, value in sorted(point.items())
+    return hints_from(folder / f"{name}.raw", folder / f"{name}.inc", "5g")
+
+
+def hints_from(raw, hints, digits="12g"):
+    """.nodeset lines for every circuit node at the last point of a raw file, written to hints.
+
+    The supplies' own nodes are included; device-internal nodes are not accepted."""
+    point = last_point(raw)
+    lines = [f".nodeset {node}={value:{digits}}" for node, value in sorted(point.items())
              if node.startswith("v(") and "#" not in node]
     if not lines:
-        raise BenchError(f"the settling run {name} left no node voltages")
-    hints = folder / f"{name}.inc"
+        raise BenchError(f"{raw} holds no node voltages")
     hints.write_text("\n".join(lines) + "\n")
     return hints
 
@@ -292,14 +297,15 @@ def set_code(code, heat=0):
     """Control lines that move the static code and heater pins without a reset.
 
     alter keeps the last solution as the next starting point, where alterparam and reset
-    would send every operating point back to the hints and cost a gmin stepping each."""
+    would send every operating point back to the hints and cost a gmin stepping each. An open
+    input is 1 GOhm, as in static_code.inc, because 1 TOhm left each solve's rounding at 30 uV."""
     lines = []
     for tap in range(1, CODES):
         on = tap == code
-        lines.append(f"alter rah{tap} resistance={'1k' if on else '1T'}")
-        lines.append(f"alter ral{tap} resistance={'1T' if on else '1k'}")
-    lines.append(f"alter rhh resistance={'1k' if heat else '1T'}")
-    lines.append(f"alter rhl resistance={'1T' if heat else '1k'}")
+        lines.append(f"alter rah{tap} resistance={'1k' if on else '1G'}")
+        lines.append(f"alter ral{tap} resistance={'1G' if on else '1k'}")
+    lines.append(f"alter rhh resistance={'1k' if heat else '1G'}")
+    lines.append(f"alter rhl resistance={'1G' if heat else '1k'}")
     return lines
 
 
@@ -377,10 +383,17 @@ def chain_deck(head, hints, codes):
 
 
 def reading_lines(name, code):
+    """VREF, the heater's and driver's power, the power drawn from VDD (through the 1 Ohm RDD)
+    and the amplifier's equilibrium at one code."""
     return ["op", f"let trim_{name}_v{code} = v(vref)", f"print trim_{name}_v{code}",
             "let power = 1e3*(v(xip.xbgr.hc)-v(vssh))*v(vssh)", f'echo "trim_{name}_mw{code} = $&power"',
             "let driver = 1e3*(v(vdd)-v(xip.xbgr.hc))*v(vssh)", f'echo "trim_{name}_driver_mw{code} = $&driver"',
-            *equilibrium_lines("trim_", code)]
+            "let supply = 1e3*v(vdd)*(v(vdds)-v(vdd))", f'echo "trim_{name}_supply_mw{code} = $&supply"',
+            *equilibrium_lines("trim_", f"{name}{code}")]
+
+
+# the code that each trim run starts from
+START_CODE = 7
 
 
 def trim_deck(head, heat, name, hints, rise=0.0):
@@ -389,12 +402,24 @@ def trim_deck(head, heat, name, hints, rise=0.0):
     Each operating point starts from the last, and the hints serve the first of each run,
     because a jump of the heater or of several codes at once can leave Newton stranded."""
     lines = [head.replace(".param core_rise=0", f".param core_rise={rise:.6g}"),
-             dc_environment(code=7, heat=heat, hints=hints), ".temp 25", ".control", OPTRAN]
-    for run in (range(7, CODES), range(6, -1, -1)):
-        lines += ["reset" if run.start == 6 else "op"]
+             dc_environment(code=START_CODE, heat=heat, hints=hints), ".temp 25", ".control", OPTRAN]
+    for run in (range(START_CODE, CODES), range(START_CODE - 1, -1, -1)):
+        lines += ["reset" if run.start == START_CODE - 1 else "op"]
         for code in run:
             lines += set_code(code, heat) + reading_lines(name, code)
     lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def second_start_deck(head, heat, name, hints):
+    """Code 7 alone, with the heater in state heat, solved from the other heater state's hints.
+
+    Its reading is a second start of the first point of the trim run in this heater state, and
+    the two differ by as much as the DC solution is resolved (design notes, resolution of a DC
+    reading)."""
+    lines = [head, dc_environment(code=START_CODE, heat=heat, hints=hints), ".temp 25", ".control",
+             OPTRAN, "op", f"let trim_{name}_v = v(vref)", f"print trim_{name}_v",
+             *equilibrium_lines("trim_", name), ".endc", ".end", ""]
     return "\n".join(lines)
 
 

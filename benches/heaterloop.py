@@ -62,7 +62,7 @@ def analysis(here, other, node, tag):
 
 # HEAT through its buffer from a 1 kOhm source with 2 ns edges; the static pull-down is lifted
 TRANSIENT = """
-alter rhl resistance=1T
+alter rhl resistance=1G
 tran 5n {stop:g} 0 5n
 let power = (v(xip.xbgr.hc)-v(vssh))*v(vssh)
 meas tran final_w avg power from={final_from:g} to={stop:g}

@@ -138,7 +138,27 @@ def test_set_code_raises_exactly_one_tap(code):
     lines = bench.set_code(code, heat=1)
     high = [line.split()[1][3:] for line in lines if line.startswith("alter rah") and line.endswith("=1k")]
     assert high == ([] if code == 0 else [str(code)])
-    assert "alter rhh resistance=1k" in lines and "alter rhl resistance=1T" in lines
+    assert "alter rhh resistance=1k" in lines and "alter rhl resistance=1G" in lines
+
+
+def test_static_code_holds_open_inputs_with_1_gohm():
+    # 1 TOhm beside the 1 Ohm supply resistors left each solve's rounding at 30 uV of VREF
+    text = (bench.ROOT / "benches/static_code.inc").read_text()
+    assert "1T" not in text and text.count("1G") == 32
+    assert not any(line.endswith("=1T") for line in bench.set_code(3, heat=0))
+
+
+def test_trim_deck_reads_supply_power_at_every_code():
+    deck = bench.trim_deck("* head\n.param core_rise=0\n", 1, "cold", None)
+    for code in range(16):
+        assert f'echo "trim_cold_supply_mw{code} = $&supply"' in deck
+    assert "let supply = 1e3*v(vdd)*(v(vdds)-v(vdd))" in deck
+
+
+def test_second_start_deck_reads_code_7_with_its_equilibrium():
+    deck = bench.second_start_deck("* head", 1, "cold_again", None)
+    assert ".param code=7 heat=1" in deck
+    assert "print trim_cold_again_v" in deck and "trim_balancecold_again" in deck
 
 
 def test_walk_solves_every_code_on_the_way():

@@ -410,6 +410,7 @@ def level_vref(code, temperature):
 def write_table(folder, corner="tt", **changes):
     record = {
         "corner": corner,
+        "seed": None,
         "temperatures": TEMPCO_GRID,
         "vref": [[level_vref(code, temperature) for temperature in TEMPCO_GRID] for code in range(16)],
     }
@@ -450,15 +451,26 @@ def test_level_target_from_a_tt_table_picks_the_nearest_code(tmp_path):
     [
         {"corner": "slow_cold"},
         {"corner": None},
+        {"seed": 3},
+        {"seed": "1"},
         {"vref": None},
         {"temperatures": TEMPCO_GRID[:-1]},
         {"temperatures": [30.0 + 5.0 * step for step in range(22)]},
     ],
-    ids=["other corner", "no corner", "no vref", "short grid", "no 25 C"],
+    ids=["other corner", "no corner", "mismatch seed", "seed as text", "no vref", "short grid", "no 25 C"],
 )
 def test_level_target_refuses_table(tmp_path, changes):
     with pytest.raises(ValueError):
         target_json(write_table(tmp_path, **changes), "make level-target")
+
+
+def test_level_target_refuses_a_table_that_names_no_seed(tmp_path):
+    path = write_table(tmp_path)
+    record = json.loads(path.read_text())
+    del record["seed"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError, match="seed"):
+        target_json(path, "make level-target")
 
 
 def test_level_target_refuses_missing_and_garbled_tables(tmp_path):

@@ -37,13 +37,18 @@ def _record(path) -> dict:
 
 
 def read_table(path) -> tuple[str, list, list]:
-    """Corner, temperatures and the 16 VREF rows of a tempco run's vref_table.json."""
+    """Corner, temperatures and the 16 VREF rows of a tempco run's vref_table.json.
+
+    A mismatch sample's table names its seed, and is refused: the target is the nominal part's."""
     record = _record(path)
-    missing = {"corner", "temperatures", "vref"} - set(record)
+    missing = {"corner", "seed", "temperatures", "vref"} - set(record)
     if missing:
         raise ValueError(f"{path} lacks {sorted(missing)}")
     if not isinstance(record["corner"], str):
         raise ValueError(f"{path} names no corner: {record['corner']!r}")
+    if record["seed"] is not None:
+        raise ValueError(f"{path} is mismatch seed {record['seed']!r}, the target is taken from "
+                         "the nominal part only")
     return record["corner"], record["temperatures"], record["vref"]
 
 
