@@ -90,7 +90,7 @@ Characteristics
 ---------------
 
 Every figure below comes from ``signoff run signoff/syltrimref.toml`` in the CI run of commit
-ee4bfc3 (``bash .ci/run`` in a clean clone with an empty HOME). The core (pair, R1, R2, trim
+346f826 (``bash .ci/run`` in a clean clone with an empty HOME). The core (pair, R1, R2, trim
 array and heaters) is simulated from its Magic extraction of the layout drawn by
 ``layout/core.py``. The load, amplifier, bias, start-up, heater driver and buffers are not drawn
 and are simulated from their transistor netlists with estimated wire loads. Model figures come
@@ -132,6 +132,11 @@ from the Verilog-A model fitted to those simulations at the same corner. The thr
      - 0
      - 0
      - 1 code
+   * - box tempco at the level trim's code
+     - 6.2 ppm/C
+     - 5.6 ppm/C
+     - 8.5 ppm/C
+     - 35 ppm/C
    * - PSRR at 1 kHz, worst of codes 0 and 15
      - 71.5 dB
      - 68.8 dB
@@ -172,21 +177,29 @@ from the Verilog-A model fitted to those simulations at the same corner. The thr
      - 22 uV
      - 61 uV
      - 100 uV
-   * - VREF shift with the heater on and no heating
+   * - VREF shift with the heater on and no heating, largest over the codes
      - 9.8 uV
      - 31.8 uV
-     - 14.3 uV
+     - 11.9 uV
      - 30 uV (unmet at slow_cold, see below)
+   * - the same, median over the codes
+     - 9.0 uV
+     - 7.4 uV
+     - 11.0 uV
+     -
    * - model against transistors, every code, -20 to 85 C
      - 0.070 mV
      - 0.057 mV
      - 0.132 mV
      - 0.3 mV
 
-The heater coupling at slow_cold is the one figure not met. It comes from the first operating
-point of the run (code 7) alone, while the other 15 codes read 6.7 to 8.2 uV. The DC solution of
-the whole reference at slow_cold lands up to 31 uV apart when solved from different starting
-points, so the simulation does not resolve this limit there. The design notes give the runs.
+The heater coupling at slow_cold is the one figure not met. Turning the heater on without heating
+raises VREF by 7 to 11 uV at most codes, which is the heater amplifier's tail current through the
+ground. The largest reading over the codes also takes in steps of about 30 uV in ngspice's DC
+solution: code 7, solved a second time from the other heater state's starting point, lands 0.0,
+70.8 and 30.2 uV away from the first solution at tt, slow_cold and fast_hot. The transient of the
+heater loop bench, which turns HEAT on within one run, reads VREF 9, 8 and 11 uV higher once the
+heater has settled (``heaterloop.vref_shift_uv``). The design notes give the runs.
 
 The sequencer passes its self-checking testbench and its reset test with no failure and no unknown
 output, and its routed layout from the stock OpenROAD flow has no routing violation, 27.5 ns of
@@ -233,11 +246,124 @@ a bad contact on VREF, and must be retested or rejected rather than trimmed.
 
 The chosen code is then written to TRIM (by the chip's own trim storage), and TEST is held low.
 
+Level trim
+----------
+
+The level trim is the conventional single-temperature trim, offered beside the heating procedure.
+It uses the unheated half of the same sequence (steps 0 to 15) and no heater. The procedure
+(``syltrimref.procedure.level_code``) checks the 16 readings as the heating procedure checks its
+ladders (4 to 10 mV a code, no missing value) and returns the code whose VREF at 25 C lies nearest
+the target of 1.19882 V. The target is one design constant, VREF at 25 C interpolated at the
+fractional code of least box tempco in the tt sweep (code 6.904, 5.11 ppm/C). ``make
+level-target`` writes it from a tt run of the tempco bench into
+``python/syltrimref/level_target.json``, which names the run and commit, and the generator refuses
+a table from another corner or a mismatch seed. A project row holds the box tempco at the level
+trim's code to 35 ppm/C at every corner.
+
+.. include:: trim_tables.rst
+
+At the three corners both procedures find the best code. Over the 30 mismatch seeds the heating
+procedure is one code off in 8 parts and the level trim in 16, and the level trim's worst tempco is
+27.7 ppm/C against 15.9. The difference comes from the amplifier's offset. A seed's offset moves
+VREF at every code by the same amount, a few mV against a code step of about 7 mV. The level trim reads that shift as a wrong PTAT slope and moves the code to cancel it, so it
+centres VREF (1.89 mV sigma over the seeds, against 3.63 mV at the heating procedure's code) at
+the cost of tempco. The heating difference subtracts two readings of the same code, so the offset
+cancels, and it finds the curvature peak whatever the level.
+
+The corners are kinder to the level trim than silicon will be. The kit's HBT corners scale the
+saturation currents, the junction capacitances and the resistances, but leave the activation
+energy EA of the saturation current unchanged, so the bandgap voltage at the curvature peak stays
+put and the one target fits every corner. On silicon EA and the amplifier's offset vary from lot
+to lot, so the target must be taken from characterised parts (read over temperature, then trimmed
+to their best code) and not from this simulation.
+
+Trim on silicon
+---------------
+
+Every row of the specification is judged under its heating model: 10 K at the pair and at R1 and
+R2 for each mW in the heaters, settled before the reading. At tt the heaters' 1.49 mW then give
+14.9 K, and d(k) falls by 365 uV a code, which the procedure resolves easily.
+
+On silicon the heaters warm the pair by conduction through bulk silicon, which is far less. The
+heating module gives an estimate (``syltrimref.heating.conduction_estimate``) from the drawn
+positions of the heaters, the driver and the 36 pair units. Each heater unit and the driver is a
+point source on the surface of a silicon half-space with k = 148 W/m K, whose rise at distance r
+is P / (2 pi k r), averaged over the pair. On top of that the whole die warms by all the power that
+HEAT adds to the supply (VDD times the change of I(VDD)). We assume a die of 2 by 2 by 0.3 mm
+(1.96 mJ/K) for the tester's 5 ms wait, and a package of 50 to 100 K/W junction to ambient once
+settled. The tempco bench multiplies each rise by its own slope of d(k) per kelvin, 24.5 uV a code
+per K at tt. The table above gives the figures at each corner.
+
+In plain words, conduction gives the pair about 23 mK per mW of heater power instead of the
+specification's 10 K per mW, more than 400 times less. After the tester's 5 ms wait d(k) moves by about 1 uV a code, and
+once the package has settled, after seconds, by 3 to 9 uV a code. The procedure's own checks need
+d(0) - d(15) of at least 2 mV, which is a rise of about 5.5 K at the pair, so with the heaters as
+drawn it refuses the readings of a real part as a dead heater rather than returning a wrong code.
+The heating procedure therefore needs a heating signal near the model's on silicon, about 10 K
+between the heated and unheated readings, shared by Q1, Q2, R1 and R2. That takes a thermally
+isolated core or a heater far stronger than 1.5 mW, or the package's slow rise read with a few uV
+of resolution, and each has to be shown on characterised parts first. Until then the level trim is
+the procedure that silicon can use, with its target from those parts.
+
+Area
+----
+
+The core is drawn, and the other blocks are estimated from their devices. Each device of a block
+is drawn by the kit's PCell at its netlist size, and the bounding boxes are summed and doubled
+for spacing and wiring. Capacitor arrays pack nearly solid and take 1.1 times their plates. The
+drawn core takes 4.33 times its devices' area because of the pair's dummy ring and the heaters'
+spacing, so the doubled estimate is on the low side for blocks with matching structures. The
+figures come from ``doc/block_areas.py`` on the drawn core of commit 346f826.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - devices other than capacitors (um2)
+     - capacitors (um2)
+     - area (um2)
+   * - core (drawn)
+     - 4753
+     - 0
+     - 20563
+   * - load
+     - 2756
+     - 0
+     - 5511
+   * - amplifier, with the 200 pF on VREF
+     - 3067
+     - 136254
+     - 156014
+   * - bias
+     - 6604
+     - 0
+     - 13208
+   * - start-up
+     - 138
+     - 0
+     - 276
+   * - heater driver
+     - 2465
+     - 4891
+     - 10309
+   * - tap buffers
+     - 116
+     - 0
+     - 232
+   * - macro
+     -
+     -
+     - 206114 (0.21 mm2)
+
+The 200 pF on VREF is two thirds of the macro. It halves the sampling step and sets the loop's
+dominant pole (see the design notes), so a chip that already has a large capacitor on its ADC
+reference could share it.
+
 Curves
 ------
 
 The curves are drawn by ``doc/datasheet_plots.py`` from the run folders of the CI run of commit
-ee4bfc3, whose label each plot carries.
+346f826, whose label each plot carries.
 
 .. figure:: plots/vref_codes.png
 

@@ -191,7 +191,8 @@ files and the kit's model cards, with no simulation.
        power is VDD times the change of I(VDD) with HEAT.
      - ``tests/test_heating.py`` (one source at a known distance, two sources, the die and
        package terms), and the tempco bench's ``package_mw``, ``local_rise_mk``,
-       ``die_rise_mk`` and ``package_rise_*_k`` figures with their steps at every corner.
+       ``die_rise_mk`` and ``package_rise_*_k`` figures with their steps at every corner, in
+       the datasheet's section on trim on silicon (CI run of 346f826).
    * - The bound on the reading noise holds only under the specification's thermal model, and
        it treated d(k) as two independent readings.
      - serious
@@ -207,7 +208,9 @@ files and the kit's model cards, with no simulation.
        offset, and the datasheet says that silicon's target must come from characterised parts.
      - ``tests/test_procedure.py`` and ``tests/test_measure.py`` (the level code and the
        fractional best code), the tempco bench's ``level_code``, ``level_code_error`` and
-       ``level_tempco_ppm`` at every corner and mismatch seed, and the ``level_tempco`` row.
+       ``level_tempco_ppm`` at every corner and mismatch seed, the ``level_tempco`` row, and
+       the datasheet's comparison of both procedures over 3 corners and 30 seeds (CI run of
+       346f826).
    * - Extracting three more blocks into every bench has no time budget, and the heatable
        netlist drops only the core's shorted dummies.
      - serious

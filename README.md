@@ -24,7 +24,7 @@ curvature peak near 32.5 C, the middle of the range.
 
 ## Results
 
-All figures come from `bash .ci/run` in a clean clone of commit ee4bfc3 on 2026-12-23, with an
+All figures come from `bash .ci/run` in a clean clone of commit 346f826 on 2026-12-24, with an
 empty HOME (`signoff run signoff/syltrimref.toml`, whose table is
 `build/signoff/syltrimref/spec/table.md`). The core (pair, R1, R2, trim array, heaters) is
 simulated from the Magic extraction of its drawn layout, which passes DRC, LVS and its own rows
@@ -39,12 +39,21 @@ one unmet row and the open items in `signoff/pending`. The datasheet is `doc/dat
 | tempco, 30 mismatch seeds at tt, worst | tempco | 15.9 ppm/C | | | 60 ppm/C |
 | code error in test mode | testmode | 0 | 0 | 0 | 1 code |
 | code error with the heating map's rises | tempco | 0 | 0 | 0 | 1 code (project row) |
+| tempco after the level trim's code | tempco | 6.16 ppm/C | 5.58 ppm/C | 8.51 ppm/C | 35 ppm/C (project row) |
+| code error of the level trim; 30 seeds at tt: codes off by 0 / 1, worst tempco | tempco | 0; 14 / 16, 27.7 ppm/C | 0 | 0 | |
+| code error of the heating procedure over 30 seeds at tt: codes off by 0 / 1 | tempco | 22 / 8 | | | |
+| VREF at the procedure's code over 30 seeds at tt, mean and sigma | tempco | 1.20147 V, 3.63 mV | | | |
 | VREF read in normal mode at the code found | testmode | 1.1981 V | 1.1978 V | 1.2011 V | 1.194 to 1.206 V at tt, 1.188 to 1.212 V |
 | heater power | testmode | 1.492 mW | 1.374 mW | 1.644 mW | 1.5 mW within 15 % (stretch) |
 | largest npn13G2 VCE, pair and each heater | testmode | 0.844 V | 0.843 V | 0.851 V | 1.3 V |
 | transient reading against DC, worst of 25 C sequence and -20, 25, 85 C | testmode | 36.2 uV | 22.1 uV | 61.2 uV | 100 uV (project row) |
 | settling within a test-mode reading | testmode | 1.3 uV | 2.6 uV | 1.0 uV | 30 uV (project row) |
-| heater-on coupling without heating | tempco | 9.8 uV | 31.8 uV | 14.3 uV | 30 uV (project row, unmet) |
+| heater-on coupling without heating, largest over the codes | tempco | 9.8 uV | 31.8 uV | 11.9 uV | 30 uV (project row, unmet) |
+| the same, median over the codes; code 7 from two starts | tempco | 9.0 uV; 0.0 uV | 7.4 uV; 70.8 uV | 11.0 uV; 30.2 uV | |
+| the same in a transient, VREF after HEAT settles | heaterloop | 9 uV | 8 uV | 11 uV | |
+| power that HEAT adds to the supply | tempco | 2.76 mW | 2.27 mW | 3.67 mW | |
+| conduction estimate: pair's local rise; d(k) step there against 10 K/mW | tempco | 39.1 mK; 0.96 against 365 uV | 35.0 mK; 0.85 against 335 uV | 45.3 mK; 1.11 against 402 uV | |
+| conduction estimate: die rise at 5 ms; package rise at 50 to 100 K/W | tempco | 7.1 mK; 0.14 to 0.28 K | 5.8 mK; 0.11 to 0.23 K | 9.4 mK; 0.18 to 0.37 K | |
 | PSRR at 1 kHz, worst of codes 0 and 15 | psrr | 71.5 dB | 68.8 dB | 75.7 dB | 50 dB |
 | phase margin, worst of codes 0 and 15 | loop | 79.3 deg | 82.4 deg | 74.8 deg | 55 deg |
 | gain margin, worst of codes 0 and 15 | loop | 21.6 dB | 21.2 dB | 22.0 dB | 10 dB (project row) |
@@ -59,12 +68,15 @@ one unmet row and the open items in `signoff/pending`. The datasheet is `doc/dat
 | sequencer testbench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
 | routing violations, setup slack (slow), hold slack (fast), 5 % derate | flow | 0, 27.5 ns, 0.088 ns | | | 0, 0 ns, 0 ns |
 
-In that run `.ci/run` took 27 min 24 s on 8 cores. The benches took, at tt, slow_cold and
-fast_hot: testmode 541, 544 and 560 s, tempco 118, 116 and 126 s, startup 591, 794 and 691 s,
-loop 79, 72 and 461 s, psrr 48, 46 and 573 s, heaterloop 63, 57 and 70 s, model 107, 122 and
-195 s, supply 160 s, flow 151 s and logic 1 s, side by side with the 30 mismatch samples of
-tempco, and the three faults took 325 s after them. The commits after ee4bfc3 change documents
-and plots only.
+In that run `.ci/run` took 32 min 27 s on 8 cores, while other simulations of later work ran on
+the same machine. The benches took, at tt, slow_cold and fast_hot: testmode 671, 664 and 679 s,
+tempco 138, 149 and 151 s, startup 758, 940 and 847 s, loop 93, 87 and 570 s, psrr 45, 44 and
+668 s, heaterloop 65, 69 and 63 s, model 144, 142 and 228 s, supply 213 s, flow 143 s and logic
+1 s, side by side with the 30 mismatch samples of tempco, and the three faults took 338 s after
+them. The tables of the datasheet's level trim and trim on silicon are written from that run's
+folders by `python3 doc/trim_tables.py LABEL build/signoff/syltrimref`, and the level trim's
+target by `make level-target` from a tt run of tempco (`python/syltrimref/level_target.json` names
+its run).
 
 The crossing corners (fast and hot at low supply, passives against transistors, and others) are
 run outside CI by `make crossings` and recorded in `doc/crossings.rst`.
@@ -111,7 +123,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `rtl/` | the test-mode sequencer `trimseq` |
 | `model/` | the Verilog-A model of VREF, its fitted parameters and their writers |
 | `benches/` | the ngspice deck and the Python command benches that signoff runs, and one block bench (`benches/blocks/`) |
-| `python/syltrimref/` | the trim procedure and the measurements |
+| `python/syltrimref/` | the trim procedures (heating difference and level trim), the measurements, the heating map and conduction estimate, and the noise figures |
 | `tests/` | pytest cases; inputs written here go in `tests/cases/` |
 | `layout/` | the klayout.db script that draws the core |
 | `signoff/` | the configurations (`syltrimref.toml` for the whole IP, `core.toml` for the drawn core), the locked limits and the pending list |
