@@ -37,7 +37,7 @@ XM4 S4 N1 VDD VDD sg13_hv_pmos w=2u l=8u
 XM3C N1 VPC S3 VDD sg13_hv_pmos w=4u l=1u
 XM4C X VPC S4 VDD sg13_hv_pmos w=4u l=1u
 
-* cascode gate, a copy of M3 so M3 and M4 keep 0.4 V across them
+* cascode gate, a copy of M3, which leaves M3 and M4 only 0.31 V at tt, at the edge of triode
 XMPB VPC VPC VDD VDD sg13_hv_pmos w=2u l=8u
 XMNB VPC NB VSS VSS sg13_hv_nmos w=4u l=2u
 
