@@ -411,6 +411,20 @@ def trim_deck(head, heat, name, hints, rise=0.0):
     return "\n".join(lines)
 
 
+def unheated_runs(head, folder, hints_off, hints_on):
+    """The trim runs at 25 C with the heater off and with it on but no heating, side by side.
+
+    Returns each run's readings, checked for the live equilibrium."""
+    logs = run_all({"off": trim_deck(head, 0, "off", hints_off),
+                    "cold": trim_deck(head, 1, "cold", hints_on)}, folder)
+    runs = []
+    for name in ("off", "cold"):
+        values = readings(logs[name], "trim_")
+        balanced(values)
+        runs.append(values)
+    return runs
+
+
 def second_start_deck(head, heat, name, hints):
     """Code 7 alone, with the heater in state heat, solved from the other heater state's hints.
 

@@ -26,12 +26,7 @@ ENDS = (0, 15)
 def unheated_and_rise(head, folder, hints_off, hints_on):
     """VREF of every code at 25 C with the heater off, and the uniform rise that the heater's
     power gives the heated trim run, as in the tempco bench."""
-    logs = bench.run_all({"off": bench.trim_deck(head, 0, "off", hints_off),
-                          "cold": bench.trim_deck(head, 1, "cold", hints_on)}, folder)
-    off = bench.readings(logs["off"], "trim_")
-    bench.balanced(off)
-    cold = bench.readings(logs["cold"], "trim_")
-    bench.balanced(cold)
+    off, cold = bench.unheated_runs(head, folder, hints_off, hints_on)
     rise = bench.THERMAL_RESISTANCE_K_PER_MW * statistics.fmean(bench.series(cold, "cold_mw"))
     return bench.series(off, "off_v"), rise
 

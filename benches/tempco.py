@@ -38,12 +38,7 @@ def main():
     hints_on = bench.live_hints(head, folder, heat=1, start=hints_off)
 
     # heater on without heating gives the power and the electrical coupling
-    logs = bench.run_all({"off": bench.trim_deck(head, 0, "off", hints_off),
-                          "cold": bench.trim_deck(head, 1, "cold", hints_on)}, folder)
-    off = bench.readings(logs["off"], "trim_")
-    bench.balanced(off)
-    cold = bench.readings(logs["cold"], "trim_")
-    bench.balanced(cold)
+    off, cold = bench.unheated_runs(head, folder, hints_off, hints_on)
     v_off = bench.series(off, "off_v")
     v_cold = bench.series(cold, "cold_v")
     power_mw = mean(bench.series(cold, "cold_mw"))

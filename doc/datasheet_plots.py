@@ -17,7 +17,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "python"), str(ROOT / "benches")]
 import bench  # noqa: E402
-from syltrimref import measure  # noqa: E402
+from syltrimref import measure, noise  # noqa: E402
+from syltrimref.summary import read_figures  # noqa: E402
 
 OUT = ROOT / "doc/plots"
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -143,13 +144,29 @@ def startup_waves(run, label):
     finish(figure, "startup.png", label)
 
 
+def noise_density(run, label):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        folder = run / "spec/noise" / corner
+        code = int(read_figures(folder / "command.log", ["code"])["code"])
+        frequency, density = noise.read_spectrum(folder / f"spectrum_{code}.txt")
+        axes.loglog(frequency, 1e9 * density, label=f"{corner}, code {code}", lw=1)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("VREF noise (nV/rtHz)")
+    axes.set_title("VREF noise density at the procedure's code, estimate from .noise", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    finish(figure, "noise.png", label)
+
+
 def main():
     if len(sys.argv) not in (2, 3):
         sys.exit(__doc__)
     label = sys.argv[1]
     run = Path(sys.argv[2]) if len(sys.argv) == 3 else ROOT / "build/signoff/syltrimref"
     OUT.mkdir(parents=True, exist_ok=True)
-    for draw in (vref_curves, tempco_bars, heating_difference, psrr_curves, loop_gain, startup_waves):
+    for draw in (vref_curves, tempco_bars, heating_difference, psrr_curves, loop_gain, startup_waves,
+                 noise_density):
         draw(run, label)
 
 

@@ -198,7 +198,7 @@ files and the kit's model cards, with no simulation.
      - serious
      - The noise of d(k) from the spectrum with the readings' spacing, and a bound for each
        procedure.
-     - Not built yet: the noise bench and its row (``noise_bench`` in ``signoff/pending``).
+     - The ``noise`` bench and its ``d_noise`` row (unmet and listed, see the noise review below).
    * - A level-trim target taken at the integer best code at tt carries that code's fractional
        error to every corner. The amplifier's offset moves the level trim's code and not the
        heating procedure's, and the kit's corners hold EA fixed.
@@ -221,7 +221,8 @@ files and the kit's model cards, with no simulation.
    * - An rppd check without DC current shows only its thermal noise, not its flicker.
      - moderate
      - The check runs at two DC currents against the closed form.
-     - Not built yet (``noise_bench`` in ``signoff/pending``).
+     - ``tests/test_rppd_noise.py``: one unit at 0, 3 and 10 uA against the model card's thermal
+       and flicker terms.
    * - A drawn amplifier that joins OUT and CL inside fails LVS against the two-port subcircuit
        and leaves the loop bench nowhere to break the loop.
      - moderate
@@ -236,3 +237,55 @@ files and the kit's model cards, with no simulation.
        sized from kT/C.
      - None. The on-chip search is later work beyond the specification and is not built. The
        datasheet's trim section gives the heating signal it would need.
+
+Review of the noise plan
+------------------------
+
+A .noise run of the whole IP at the live point (outside CI, netlists of commit 5de1110) measured
+VREF's noise for the first time, and the noise plan was then read against the amplifier, the load,
+the bias and the kit's noise parameters by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - VREF reads 48 uV rms from 0.1 to 10 Hz at tt and 53 to 78 uV rms of d(k) noise, against
+       the 11 uV that a tenth of a step needs. The PMOS mirror M3 and M4 gives about 85 % of the
+       power at 1 Hz.
+     - serious
+     - The noise bench and two rows, d(k) noise at most 11 uV rms and 0.1 to 10 Hz at most
+       9 uV rms, at every corner. The amplifier redesigned for low flicker noise.
+     - The ``noise`` bench and the ``d_noise`` and ``noise_0p1_10`` rows. Both are unmet with
+       the present amplifier and listed in ``signoff/pending``; the redesign met them in scratch
+       runs but failed the test-mode settling and a crossing's gain margin, so it is not merged
+       (design notes, flicker noise of the error amplifier).
+   * - Neither the input pair's gm nor more drop across the loads moves the mirror's share,
+       because the twin capacitor's pole pins A gm1e.
+     - serious
+     - The mirror budgeted by its own drain noise current, gm1e kept.
+     - The redesign kept gm1e at 2.4 uS and cut the mirror's drain noise at 1 Hz from 35 to
+       3.5 pA/rtHz (design notes). Not merged, so the rows above stay listed.
+   * - M3 and M4 sit at 0.31 V at tt, at the edge of triode (the design notes said 0.4 V), with
+       no room for degeneration under VSG(M6).
+     - serious
+     - M3, M4 and the cascode gate copy in weak inversion over about 0.3 V of matched rppd, the
+       stack checked at fast_hot and at ff, 2.7 V, 85 C.
+     - The note and the amplifier's comment now say 0.31 V. The redesign left M4C 0.199 and
+       0.222 V at those two corners (design notes). ``make crossings`` was not run on it.
+   * - The d(k) noise used too short a spacing between the two readings of one code.
+     - serious
+     - The spacing is 16 steps plus the thermal wait, 325 ms with 20 ms readings.
+     - ``syltrimref.noise.difference_rms`` and its tests (``tests/test_noise.py``), and the
+       noise bench's ``d_noise_uv``.
+   * - A white floor from the core sets d(k) at short averaging times.
+     - moderate
+     - The tester averages each reading over 10 to 30 ms (20 ms in the row).
+     - The datasheet's noise section and the ``d_noise`` row.
+   * - An npn13G2 input pair or more load drop collides with the high DC state at ss and -20 C.
+     - moderate
+     - The hv NMOS pair is kept and budgeted by area.
+     - The redesign kept it (48 by 6 um). ``startup_high_start`` was not run on the redesign.
