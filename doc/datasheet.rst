@@ -90,7 +90,7 @@ Characteristics
 ---------------
 
 Every figure below comes from ``signoff run signoff/syltrimref.toml`` in the CI run of commit
-346f826 (``bash .ci/run`` in a clean clone with an empty HOME). The core (pair, R1, R2, trim
+de21f4a (``bash .ci/run`` in a clean clone with an empty HOME). The core (pair, R1, R2, trim
 array and heaters) is simulated from its Magic extraction of the layout drawn by
 ``layout/core.py``. The load, amplifier, bias, start-up, heater driver and buffers are not drawn
 and are simulated from their transistor netlists with estimated wire loads. Model figures come
@@ -246,6 +246,70 @@ a bad contact on VREF, and must be retested or rejected rather than trimmed.
 
 The chosen code is then written to TRIM (by the chip's own trim storage), and TEST is held low.
 
+Noise
+-----
+
+VREF's noise is an estimate from .noise of the whole IP at the live operating point, at the
+procedure's code of each corner (the ``noise`` bench, CI run of de21f4a). The flicker noise of
+the amplifier's PMOS mirror sets it below a few kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt, code 7
+     - slow_cold, code 8
+     - fast_hot, code 6
+     - limit
+   * - density at 10 Hz
+     - 6.04 uV/rtHz
+     - 5.43 uV/rtHz
+     - 6.88 uV/rtHz
+     -
+   * - density at 1 kHz
+     - 555 nV/rtHz
+     - 511 nV/rtHz
+     - 616 nV/rtHz
+     -
+   * - rms, 0.1 to 10 Hz
+     - 48.0 uV
+     - 43.1 uV
+     - 54.8 uV
+     - 9 uV (project row, unmet)
+   * - rms, 10 Hz to 100 kHz
+     - 107 uV
+     - 101 uV
+     - 116 uV
+     -
+   * - rms of d(k), 20 ms readings 325 ms apart
+     - 61.2 uV
+     - 55.0 uV
+     - 69.9 uV
+     - 11 uV (project row, unmet)
+   * - rms of one 20 ms reading
+     - 42.9 uV
+     - 38.5 uV
+     - 48.9 uV
+     -
+
+.. figure:: plots/noise.png
+
+   VREF noise density at the procedure's code at each corner, estimate from .noise.
+
+Both noise rows are unmet with this amplifier. A tenth of a heating-difference step at three
+sigma allows 11 uV rms of d(k) noise, and a 16-bit converter on 1.2 V wants 9 uV rms from 0.1 to
+10 Hz. A redesigned amplifier with a degenerated weak-inversion mirror read 6.4 to 6.9 uV and 8.1
+to 9.2 uV in scratch runs, but it failed the test-mode settling and a crossing's gain margin, so
+it is not part of this release (see the design notes).
+
+The tester averages each reading over 20 ms (10 to 30 ms is allowed). Shorter readings let the
+white floor of the core into d(k), and flicker noise does not average away with longer ones. The
+heating procedure compares the two readings of each code, which lie 16 steps and the 5 ms thermal
+wait apart. The level trim uses one reading of each code, which needs 230 uV rms (a thirtieth of
+the 6.8 mV between the codes at three sigma), met with a wide margin. One trim then takes 32
+steps of 12 us (20 us into step 16) and 20 ms each, plus the 5 ms wait, about 0.65 s. The level
+trim alone takes the 16 unheated steps, about 0.32 s.
+
 Level trim
 ----------
 
@@ -313,7 +377,7 @@ is drawn by the kit's PCell at its netlist size, and the bounding boxes are summ
 for spacing and wiring. Capacitor arrays pack nearly solid and take 1.1 times their plates. The
 drawn core takes 4.33 times its devices' area because of the pair's dummy ring and the heaters'
 spacing, so the doubled estimate is on the low side for blocks with matching structures. The
-figures come from ``doc/block_areas.py`` on the drawn core of commit 346f826.
+figures come from ``doc/block_areas.py`` on the drawn core of commit de21f4a.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +427,7 @@ Curves
 ------
 
 The curves are drawn by ``doc/datasheet_plots.py`` from the run folders of the CI run of commit
-346f826, whose label each plot carries.
+de21f4a, whose label each plot carries.
 
 .. figure:: plots/vref_codes.png
 

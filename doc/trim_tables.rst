@@ -1,7 +1,7 @@
-.. Written by doc/trim_tables.py from the tempco run folders of the CI run of 346f826;
+.. Written by doc/trim_tables.py from the tempco run folders of the CI run of de21f4a;
    do not edit.
 
-Conduction estimate against the specification's model, CI run of 346f826:
+Conduction estimate against the specification's model, CI run of de21f4a:
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ Conduction estimate against the specification's model, CI run of 346f826:
      - 9.0
 
 
-Heater coupling and the resolution of a DC reading, CI run of 346f826:
+Heater coupling and the resolution of a DC reading, CI run of de21f4a:
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ Heater coupling and the resolution of a DC reading, CI run of 346f826:
      - 30.2
 
 
-The two procedures on the same parts, CI run of 346f826:
+The two procedures on the same parts, CI run of de21f4a:
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The two procedures on the same parts, CI run of 346f826:
      - 27.7 ppm/C (seed 15)
 
 
-VREF at 25 C at each procedure's code over the 30 mismatch seeds at tt, CI run of 346f826:
+VREF at 25 C at each procedure's code over the 30 mismatch seeds at tt, CI run of de21f4a:
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ VREF at 25 C at each procedure's code over the 30 mismatch seeds at tt, CI run o
      - 3 to 12
 
 
-Every part where either procedure missed the best code, CI run of 346f826:
+Every part where either procedure missed the best code, CI run of de21f4a:
 
 .. list-table::
    :header-rows: 1

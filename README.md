@@ -24,14 +24,14 @@ curvature peak near 32.5 C, the middle of the range.
 
 ## Results
 
-All figures come from `bash .ci/run` in a clean clone of commit 346f826 on 2026-12-24, with an
+All figures come from `bash .ci/run` in a clean clone of commit de21f4a on 2026-12-24, with an
 empty HOME (`signoff run signoff/syltrimref.toml`, whose table is
 `build/signoff/syltrimref/spec/table.md`). The core (pair, R1, R2, trim array, heaters) is
 simulated from the Magic extraction of its drawn layout, which passes DRC, LVS and its own rows
 (`signoff run signoff/core.toml`, SIGNOFF PASS). The other analog blocks are not drawn and are
 simulated from their transistor netlists with estimated wire loads. The model's figures come from
 the Verilog-A model fitted at the same corner. The main configuration ends SIGNOFF OPEN, with the
-one unmet row and the open items in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
+three unmet rows and the open items in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
 
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
@@ -54,6 +54,9 @@ one unmet row and the open items in `signoff/pending`. The datasheet is `doc/dat
 | power that HEAT adds to the supply | tempco | 2.76 mW | 2.27 mW | 3.67 mW | |
 | conduction estimate: pair's local rise; d(k) step there against 10 K/mW | tempco | 39.1 mK; 0.96 against 365 uV | 35.0 mK; 0.85 against 335 uV | 45.3 mK; 1.11 against 402 uV | |
 | conduction estimate: die rise at 5 ms; package rise at 50 to 100 K/W | tempco | 7.1 mK; 0.14 to 0.28 K | 5.8 mK; 0.11 to 0.23 K | 9.4 mK; 0.18 to 0.37 K | |
+| VREF noise 0.1 to 10 Hz at the procedure's code, estimate from .noise | noise | 48.0 uV | 43.1 uV | 54.8 uV | 9 uV (project row, unmet) |
+| noise of d(k), 20 ms readings 325 ms apart, estimate from .noise | noise | 61.2 uV | 55.0 uV | 69.9 uV | 11 uV (project row, unmet) |
+| VREF noise density at 10 Hz and 1 kHz, estimate from .noise | noise | 6.04 uV/rtHz, 555 nV/rtHz | 5.43 uV/rtHz, 511 nV/rtHz | 6.88 uV/rtHz, 616 nV/rtHz | |
 | PSRR at 1 kHz, worst of codes 0 and 15 | psrr | 71.5 dB | 68.8 dB | 75.7 dB | 50 dB |
 | phase margin, worst of codes 0 and 15 | loop | 79.3 deg | 82.4 deg | 74.8 deg | 55 deg |
 | gain margin, worst of codes 0 and 15 | loop | 21.6 dB | 21.2 dB | 22.0 dB | 10 dB (project row) |
@@ -68,12 +71,13 @@ one unmet row and the open items in `signoff/pending`. The datasheet is `doc/dat
 | sequencer testbench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
 | routing violations, setup slack (slow), hold slack (fast), 5 % derate | flow | 0, 27.5 ns, 0.088 ns | | | 0, 0 ns, 0 ns |
 
-In that run `.ci/run` took 32 min 27 s on 8 cores, while other simulations of later work ran on
-the same machine. The benches took, at tt, slow_cold and fast_hot: testmode 671, 664 and 679 s,
-tempco 138, 149 and 151 s, startup 758, 940 and 847 s, loop 93, 87 and 570 s, psrr 45, 44 and
-668 s, heaterloop 65, 69 and 63 s, model 144, 142 and 228 s, supply 213 s, flow 143 s and logic
-1 s, side by side with the 30 mismatch samples of tempco, and the three faults took 338 s after
-them. The tables of the datasheet's level trim and trim on silicon are written from that run's
+In that run `.ci/run` took 33 min 25 s on 8 cores, with a check run of tempco and noise at tt of
+ours on the same machine for three minutes of it. The benches took, at tt, slow_cold and
+fast_hot: testmode 661, 664 and 673 s, tempco 134, 138 and 140 s, startup 724, 918 and 788 s,
+loop 85, 88 and 514 s, psrr 62, 89 and 653 s, noise 74, 90 and 256 s, heaterloop 68, 71 and 77 s,
+model 108, 111 and 202 s, supply 176 s, flow 175 s and logic 1 s, side by side with the 30
+mismatch samples of tempco, and the three faults took 310 s after them. Every figure that the CI
+run of 346f826 also made came out the same. The tables of the datasheet's level trim and trim on silicon are written from that run's
 folders by `python3 doc/trim_tables.py LABEL build/signoff/syltrimref`, and the level trim's
 target by `make level-target` from a tt run of tempco (`python/syltrimref/level_target.json` names
 its run).
