@@ -1,5 +1,4 @@
 IVERILOG ?= iverilog
-PYTHON   ?= python3
 SIGNOFF  ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD    ?= build
@@ -8,6 +7,12 @@ CONFIG   := signoff/syltrimref.toml
 RTL_SOURCES := rtl/trimseq.sv
 
 OPENVAF  ?= openvaf
+
+# Every Python step and command bench runs in a virtual environment under build/, because the
+# distribution's own python3 refuses pip installs. signoff starts the benches as python3 from PATH.
+VENV     := $(abspath $(BUILD))/venv
+PYTHON   := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: rtl layout flow setup typical logic test loop-crosscheck crossings model model-params \
         model-params-corners model-record level-target clean
@@ -23,11 +28,15 @@ layout:
 	$(KLAYOUT_PYTHON) layout/core.py
 
 # trimseq through the stock OpenROAD flow, with its routed slack at the slow and fast corners
-flow:
+flow: setup
 	SIGNOFF_DIR=$(BUILD)/flow $(PYTHON) benches/flow.py
 
-setup:
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # test mode, the procedure's code, VREF and tempco at the typical corner
 typical: setup rtl layout
@@ -35,7 +44,7 @@ typical: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0
 
 # the sequencer's testbenches in Icarus around the VREF model
-logic: model
+logic: setup model
 	$(SIGNOFF) sim $(CONFIG) logic
 
 # unit tests, then every configuration in signoff/ as a whole
@@ -76,7 +85,8 @@ $(BUILD)/model/syltrimref.osdi: model/syltrimref.va
 	@mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 
-$(BUILD)/model/syltrimref_params.svh: model/params_tt.json model/params.py python/syltrimref/model.py
+$(BUILD)/model/syltrimref_params.svh: model/params_tt.json model/params.py python/syltrimref/model.py \
+                                      $(VENV)/installed
 	$(PYTHON) model/params.py svh $< $@
 
 # the fit of the model bench at one corner, written to the committed model/params_CORNER.json

@@ -76,15 +76,11 @@ def live_hints(head, folder, code=7, heat=0, ip="syltrimref", start=None):
                        ".control", f"tran 0.1u {SETTLE_TIME:g} {SETTLE_TIME - 1e-6:g} uic",
                        "set filetype=ascii", f"write {name}.raw", ".endc", ".end", ""])
     run(deck, folder, name)
-    return hints_from(folder / f"{name}.raw", folder / f"{name}.inc", "5g")
 
-
-def hints_from(raw, hints, digits="12g"):
-    """.nodeset lines for every circuit node at the last point of a raw file, written to hints.
-
-    The supplies' own nodes are included; device-internal nodes are not accepted."""
+    # .nodeset lines for every circuit node at the last point, the supplies' own nodes included
+    raw, hints = folder / f"{name}.raw", folder / f"{name}.inc"
     point = last_point(raw)
-    lines = [f".nodeset {node}={value:{digits}}" for node, value in sorted(point.items())
+    lines = [f".nodeset {node}={value:5g}" for node, value in sorted(point.items())
              if node.startswith("v(") and "#" not in node]
     if not lines:
         raise BenchError(f"{raw} holds no node voltages")

@@ -23,6 +23,13 @@ def mean(values):
     return sum(values) / len(values)
 
 
+def pick(procedure, choose, *readings):
+    try:
+        return choose(*readings)
+    except ImplausibleReadings as error:
+        raise BenchError(f"{procedure} refused the readings: {error}") from None
+
+
 def write_table(folder, temperatures, table):
     """The run's VREF table, from which make level-target takes the level trim's target at tt."""
     seed = os.environ.get("SIGNOFF_SEED") or None
@@ -78,14 +85,8 @@ def main():
     temperatures, table = bench.temperature_table(head, hints_off, folder)
     write_table(folder, temperatures, table)
 
-    try:
-        result = choose_code(v_off, v_on)
-    except ImplausibleReadings as error:
-        raise BenchError(f"the procedure refused the readings: {error}") from None
-    try:
-        mapped = choose_code(v_off, v_mapped)
-    except ImplausibleReadings as error:
-        raise BenchError(f"the procedure refused the mapped readings: {error}") from None
+    result = pick("the procedure", choose_code, v_off, v_on)
+    mapped = pick("the procedure on the mapped readings", choose_code, v_off, v_mapped)
     best, best_tempco = measure.best_code(temperatures, table)
     code = result.code
 
@@ -94,10 +95,7 @@ def main():
         target = read_target(TARGET)
     except ValueError as error:
         raise BenchError(f"no level trim target ({error}); run make level-target") from None
-    try:
-        level = level_code(v_off, target)
-    except ImplausibleReadings as error:
-        raise BenchError(f"the level trim refused the readings: {error}") from None
+    level = pick("the level trim", level_code, v_off, target)
 
     # the heating difference's step per code at the conduction estimate's rises, from this
     # bench's own slope at the specification's 10 K/mW

@@ -96,9 +96,12 @@ and the tests (pytest, then `signoff run` on every configuration in `signoff/`) 
 
     make test
 
-Both install the Python packages they need (`requirements.txt`), build the sequencer for
-d_cosim and draw the core (`make layout`, which writes `build/gds/core.gds`) first. CI runs
-`.ci/run`, which installs `make` and then calls `make test`. The bench `loop` can also be run
+Both first make a virtual environment in `build/venv` with the distribution's `python3` and
+install the Python packages of `requirements.txt` into it, because a Debian Python refuses pip
+installs outside one. Every later Python step and command bench runs from it, since the Makefile
+puts `build/venv/bin` first on PATH. They also build the sequencer for d_cosim and draw the core
+(`make layout`, which writes `build/gds/core.gds`). CI runs `.ci/run`, which installs `make` and
+`python3-venv` and then calls `make test`. The bench `loop` can also be run
 with its break moved, outside CI, by `make loop-crosscheck`. The sequencer's testbenches in Icarus
 (the bench `logic`, described in `doc/logic.rst`) run alone with `make logic`.
 
@@ -107,7 +110,7 @@ typical parameters. `make model-params` and `make model-params-corners` fit it a
 other two corners into `model/params_*.json`, and `make model-record` writes the model record into
 `doc/model.rst`. `make flow` runs the sequencer through the stock OpenROAD flow (`doc/flow.rst`).
 The datasheet's curves are drawn from a signoff run's folders by `python3 doc/datasheet_plots.py
-LABEL build/signoff/syltrimref` (it needs matplotlib, which `requirements.txt` lists).
+LABEL build/signoff/syltrimref` with `build/venv/bin/python3` (it needs matplotlib, which `requirements.txt` lists).
 
 ## Tools
 
