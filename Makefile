@@ -29,7 +29,7 @@ layout:
 
 # trimseq through the stock OpenROAD flow, with its routed slack at the slow and fast corners
 flow: setup
-	SIGNOFF_DIR=$(BUILD)/flow $(PYTHON) benches/flow.py
+	SIGNOFF_DIR=$(abspath $(BUILD))/flow $(PYTHON) benches/flow.py
 
 setup: $(VENV)/installed
 
