@@ -25,11 +25,12 @@ TAPS = " ".join(f"a{code}" for code in range(1, CODES))
 
 # static code through the buffers, 1 Ohm supplies and the sampling load's average
 DC_ENVIRONMENT = """
-.param code={code} heat={heat}
+.param code={code} heat={heat} steer={steer}
 .include {root}/benches/supplies.inc
 .include {root}/benches/static_code.inc
+.include {root}/benches/steer_pins.inc
 {hints}
-Xip vdd vss vssh vddd vref {taps} ah {ip}
+Xip vdd vss vssh vddd vref {taps} ah as ast {ip}
 RADC vref 0 500k
 XCADC vref 0 cap_cmim w=36.5u l=36.5u
 """
@@ -58,9 +59,10 @@ EQUILIBRIUM = ("let balance = v(xip.xbgr.d1)-v(xip.xbgr.d2)\n"
                "let headroom2 = v(xip.xbgr.d2)-v(xip.xbgr.c2)")
 
 
-def dc_environment(code=0, heat=0, ip="syltrimref", hints=None):
+def dc_environment(code=0, heat=0, ip="syltrimref", hints=None, steer=0):
     included = f".include {hints}" if hints else ""
-    return DC_ENVIRONMENT.format(code=code, heat=heat, root=ROOT, hints=included, taps=TAPS, ip=ip)
+    return DC_ENVIRONMENT.format(code=code, heat=heat, steer=steer, root=ROOT, hints=included,
+                                 taps=TAPS, ip=ip)
 
 
 def live_hints(head, folder, code=7, heat=0, ip="syltrimref", start=None):

@@ -15,7 +15,7 @@ CODE = 7
 WORKERS = 3
 
 SOURCES = """
-.param code={code} heat=0
+.param code={code} heat=0 steer=0
 VDDS vdds 0 {vdd_source}
 RDD vdds vdd 1
 VDDDS vddds 0 {vddd_source}
@@ -23,8 +23,9 @@ RDDD vddds vddd 1
 RSS vss 0 1
 RSSH vssh 0 1
 .include {root}/benches/static_code.inc
+.include {root}/benches/steer_pins.inc
 .include {root}/benches/adc_load.inc
-Xip vdd vss vssh vddd vref {taps} ah syltrimref
+Xip vdd vss vssh vddd vref {taps} ah as ast syltrimref
 {initial}
 .options method=gear
 .control

@@ -69,7 +69,9 @@ VTCLK tclk_s 0 {clock}
 RTCLK tclk_s tclk 1k
 {trim_pins}
 Xseq tclk rstn test trim0 trim1 trim2 trim3 vddd vss {taps} ah trimseq_cosim
-Xip vdd vss vssh vddd vref {taps} ah syltrimref
+.param steer=0
+.include {steer_pins}
+Xip vdd vss vssh vddd vref {taps} ah as ast syltrimref
 .include {adc_load}
 .options method=gear klu
 """
@@ -102,7 +104,7 @@ def transient_deck(head, name, test, code, stop, edges=(), temperature=25):
         test_rise=f"{test_rise:g}", test_rise_end=f"{test_rise + 2e-9:g}",
         clock=clock_source(edges) if edges else "0",
         trim_pins=trim_pins(code), taps=bench.TAPS,
-        adc_load=bench.ROOT / "benches/adc_load.inc")
+        adc_load=bench.ROOT / "benches/adc_load.inc", steer_pins=bench.ROOT / "benches/steer_pins.inc")
     return head + f".temp {temperature}\n" + sources + CONTROL.format(saved=SAVED, stop_run=f"{stop + 1e-6:g}", name=name)
 
 
