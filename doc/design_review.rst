@@ -289,3 +289,40 @@ the bias and the kit's noise parameters by hand calculation.
      - moderate
      - The hv NMOS pair is kept and budgeted by area.
      - The redesign kept it (48 by 6 um). ``startup_high_start`` was not run on the redesign.
+
+Review of the steered heating plan
+----------------------------------
+
+The plan for steered heating read by lock-in was read against the drawn core's positions and
+the heater's headroom by hand calculation, before the conduction map at the steering frequency
+existed. Findings 26 to 30 belong to the lock-in bench and the on-chip search, which are not
+built yet, and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The lock-in reading sees a larger Q1-to-Q2 imbalance than a single sinusoid from the
+       near heaters alone: near halves less dump halves of a square wave, the dump field of
+       the other sign and the feed wiring give 0.050 % at 1 kHz for the drawn heaters. All four
+       Q1 units lay on one diagonal, so a dump cluster off the array's axes cost 0.63 codes.
+     - serious
+     - The map takes the reading's own weighting, blanking, dump heaters and feeds. Q1 is a
+       four-fold symmetric pinwheel with mean xy zero, 16 single near heaters sit in a ring
+       outside the guard ring, and the dump heaters are a pair on the array's x axis 300 um
+       away. f_h is 1 kHz with 50 us of blanking, chosen before the placement was judged.
+     - ``heating.steering_map`` and its tests (``tests/test_conduction.py``), and the ``steer``
+       bench's rows ``steer_imbalance`` (0.05 %) and ``steer_imbalance_spread`` (0.1 %).
+   * - Two stacked heaters leave about 0.63 V for the driver at 2.7 V and 32 mW, against about
+       1.1 V that the HEAT driver needs at that current.
+     - moderate
+     - The steered mode has its own driver (``ip/steer.spice``) into single heaters, sized at
+       2.7 V, ss, 25 C with 1 Ohm in VDD and VSSH and 0.5 Ohm of grid. Its switches, not its
+       source, set the headroom, and they are 800 um wide.
+     - The ``steer`` bench's rows ``steer_vce`` (1.3 V), ``steer_rise`` (0.5 K) and
+       ``steer_supply_step`` (1 %) at every corner, and the block bench
+       ``benches/blocks/steer.sp`` at ss, 2.7 V, 25 C.
