@@ -25,7 +25,7 @@ TAPS = " ".join(f"a{code}" for code in range(1, CODES))
 
 # static code through the buffers, 1 Ohm supplies and the sampling load's average
 DC_ENVIRONMENT = """
-.param code={code} heat={heat} steer={steer}
+.param code={code} heat={heat} steering={steering}
 .include {root}/benches/supplies.inc
 .include {root}/benches/static_code.inc
 .include {root}/benches/steer_pins.inc
@@ -61,7 +61,7 @@ EQUILIBRIUM = ("let balance = v(xip.xbgr.d1)-v(xip.xbgr.d2)\n"
 
 def dc_environment(code=0, heat=0, ip="syltrimref", hints=None, steer=0):
     included = f".include {hints}" if hints else ""
-    return DC_ENVIRONMENT.format(code=code, heat=heat, steer=steer, root=ROOT, hints=included,
+    return DC_ENVIRONMENT.format(code=code, heat=heat, steering=steer, root=ROOT, hints=included,
                                  taps=TAPS, ip=ip)
 
 

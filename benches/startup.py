@@ -15,7 +15,7 @@ CODE = 7
 WORKERS = 3
 
 SOURCES = """
-.param code={code} heat=0 steer=0
+.param code={code} heat=0 steering=0
 VDDS vdds 0 {vdd_source}
 RDD vdds vdd 1
 VDDDS vddds 0 {vddd_source}

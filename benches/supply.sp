@@ -2,7 +2,7 @@
 .include ip/bgr.spice
 .include ip/syltrimref.spice
 
-.param code=7 heat=0 steer=0
+.param code=7 heat=0 steering=0
 VDDS vdds 0 pwl(0 0 10u {vdd})
 RDD vdds vdd 1
 VDDDS vddds 0 pwl(0 0 10u {vddd})

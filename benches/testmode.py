@@ -69,7 +69,7 @@ VTCLK tclk_s 0 {clock}
 RTCLK tclk_s tclk 1k
 {trim_pins}
 Xseq tclk rstn test trim0 trim1 trim2 trim3 vddd vss {taps} ah trimseq_cosim
-.param steer=0
+.param steering=0
 .include {steer_pins}
 Xip vdd vss vssh vddd vref {taps} ah as ast syltrimref
 .include {adc_load}
