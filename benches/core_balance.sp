@@ -1,16 +1,17 @@
 * core alone: collector currents with VB forced near its working point, codes 0 and 15
+* heaters idle: HC, HN and VSSH at ground
 VVB vb 0 1.04
 VDDD vddd 0 {vddd}
 
 * code 0, every tap off
 VC1A c1a 0 1.2
 VC2A c2a 0 1.2
-XA c1a c2a vb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 core
+XA c1a c2a vb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 core
 
 * code 15, tap 15 on
 VC1B c1b 0 1.2
 VC2B c2b 0 1.2
-XB c1b c2b vb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddd core
+XB c1b c2b vb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddd core
 
 .control
 op

@@ -15,16 +15,33 @@ Floorplan
 ---------
 
 The 36 pair units sit in a 6 by 6 array at a 9 um pitch, inside a ring of 28 dummy units whose
-terminals are all tied to VSS. A p+ guard ring around the array ties the substrate. Q1's four
-units lie on the diagonal at (-2.5, -2.5), (-0.5, -0.5), (0.5, 0.5) and (2.5, 2.5) pitches, so
-that there is one of them in each of the columns and rows at +-0.5 and +-2.5 pitches.
+terminals are all tied to VSS. A p+ guard ring, 36.5 um from the centre, ties the substrate. Q1's
+four units form a pinwheel at (-2.5, 0.5), (-0.5, -2.5), (0.5, 2.5) and (2.5, -0.5) pitches, so
+there is one of them in each of the columns and rows at +-0.5 and +-2.5 pitches, and the set
+looks the same after a quarter turn about the centre.
 
 Each pair row carries its nets on Metal3 tracks (C1, C2, E, E2) and its bases on a Metal1 bar.
 The tracks meet vertical Metal4 spines: C1, VB and C2 run up to the top edge, where they are
 labelled, and E and E2 run down to the resistors.
 
-The heaters form four stacks of two units, one stack on each side of the pair, 46 um from the
-centre and 16.55 um either side of the axis. HC and VSSH are two Metal5 rings around them.
+Two sets of heaters surround the guard ring. The 16 near heaters of the steered mode are single
+units 40.5 um from the centre, four to a side at 15.055 and 24 um either side of the axis. They
+are all drawn in the same orientation rather than turned with their side, because turning them
+would shift each heater along its side and cost balance. Each is diode connected on a Metal1
+plate above the unit, and its collector and base rise through stacked via arrays to HN, a 6.4 um
+TopMetal2 ring over the row. The emitter rises to Metal5, moves 4.5 um sideways and reaches VSSH
+through a 2.4 um TopMetal1 strap. The p+ rings of the near heaters lie less than 0.5 um from the
+guard ring, so pSD (and on the bottom row Activ as well) fills the gap.
+
+The HEAT heaters form four stacks of two units, one stack on each side, 48.5 um from the centre
+and 22.615 um either side of the axis, just outside the near heaters. HC is a Metal5 ring around
+them, and VSSH a 6 um TopMetal1 ring outside HC, which both sets of heaters share.
+
+The via arrays and rings are sized for the steered current of up to 38 mA, 2.4 mA a heater. Each
+near heater has nine cuts on every via level below Metal5 and four TopVia1, and the rings carry
+under 7 mA/um. The rings' own resistance spreads the heaters' currents. With both nets fed at
+the top of the core, where the floorplan's feeds arrive, and each heater taken as 30 Ohm of slope
+(the diode and its via stacks), the 34 mA splits into 2.02 to 2.29 mA a heater.
 
 R1, R2 and the trim segments are 89 rppd units (w = 2 um, l = 11 um) in three rows of 30 below
 the pair. Every row holds six R1 units, in columns 2, 7, 12, 17, 22 and 27, and R2 fills the
@@ -41,8 +58,8 @@ Placement of Q1 and the heaters
 -------------------------------
 
 Four units on a 6 by 6 grid cannot give Q1 the same second moment as Q2, because the sums of
-squares on the grid never reach the array's mean. The diagonal places give the same centroid as
-Q2 and equal moments in x and y:
+squares on the grid never reach the array's mean. The pinwheel gives the same centroid as Q2,
+equal moments in x and y and no xy term:
 
 .. list-table::
    :header-rows: 1
@@ -57,19 +74,28 @@ Q2 and equal moments in x and y:
      - 3.25
      - 2.875
    * - mean xy
-     - 3.25
-     - -0.406
+     - 0
+     - 0
 
-The xy term is cancelled by the heaters' four-fold symmetry and by a driver on an axis. The
-difference in the squared terms is then cancelled by the higher terms of the heaters' field,
-which is why the heaters' offset along each side is set to 16.55 um. The balance depends on that
-offset by about 50 mK per um, so it must not be moved without rerunning the map.
+An earlier layout put Q1 on one diagonal, with a mean xy of 3.25 pitch squared. That was
+harmless for heaters with four-fold symmetry, but a source off the array's axes, such as a dump
+heater of the steered mode, then heated Q1 and Q2 unequally. The pinwheel removes that term.
+Q1 and Q2 are also both symmetric about the centre, so any part of a field that changes sign
+through the centre (a gradient, or one side's heaters running warmer than the other's) cancels.
+
+The difference in the squared terms is cancelled by the higher terms of the heaters' field. For
+the near heaters this is done by their offsets. For the HEAT heaters, their offset along each side
+is set to 22.615 um at 48.5 um, where their field's pair difference crosses zero. The balance
+depends on that offset by about 27 mK per um, so it must not be moved without rerunning the map.
+The HEAT heaters' earlier places, 16.55 um at 46 um, give the pinwheel 200 mK (1.3 %), about ten
+codes.
 
 Heating map
 -----------
 
-The map uses 1.5 mW in the heaters and 1.7 mW in the driver (3.6 V, fast corner), with the
-scale set so that the heaters alone give the pair 10 K/mW.
+The static map of the HEAT mode (``heating.core_map``) uses 1.5 mW in the HEAT heaters and
+1.7 mW in the driver (3.6 V, fast corner), with the scale set so that the heaters alone give the
+pair 10 K/mW.
 
 .. list-table::
    :header-rows: 1
@@ -79,17 +105,48 @@ scale set so that the heaters alone give the pair 10 K/mW.
      - with the driver
      - limit
    * - Q1 mean rise minus Q2 mean rise
-     - 0.16 mK
-     - 0.54 mK
+     - -0.28 mK
+     - 0.28 mK
      - 10 mK
    * - R1 mean rise minus R2 mean rise
-     - -0.02 K
-     - -0.02 K
+     - -0.019 K
+     - -0.020 K
      - 0.3 K
    * - Q2 mean rise
      - 15.0 K
-     - 17.6 K
+     - 17.9 K
      -
+
+The offset of 22.615 um splits the driver's share, so that both columns stay under a third of a
+millikelvin. One code is about 20 mK.
+
+The steered map (``heating.steering_map``) is the lock-in reading of the near heaters against
+the dump heaters of ``layout/floorplan.json`` at 1 kHz with 50 us of blanking, the feeds
+included. Its spread is the worst imbalance when any one heater, near or dump, moves by 0.5 um in
+x or y, with sources 1, 2 and 3 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - drawn core
+     - limit
+   * - pair rise of the reading
+     - 19.85 K/W
+     -
+   * - Q1 less Q2, of the pair's rise
+     - 0.0003 %
+     - 0.05 %
+   * - the same, worst over moves and sizes
+     - 0.035 %
+     - 0.1 %
+   * - R2 less R1, of R1's rise
+     - 0.33 %
+     -
+
+The worst case of the spread is a 1 um source with one heater of the bottom row moved by 0.5 um
+along its side. With the near heaters' currents spread by the rings' resistance as given above,
+the imbalance is 0.002 %.
 
 ``tests/test_layout.py`` draws the core and checks these limits.
 
@@ -108,16 +165,16 @@ I(C1)/I(C2) with every tap off and with tap 15 on.
      - extracted core
      - limits
    * - core size
-     - 117.4 x 175.2 um (20,563 um2)
+     - 123.0 x 186.2 um (22,896 um2)
      -
    * - DRC errors
      - 0
      - 0
    * - LVS
-     - 148 devices and 21 ports match
+     - 164 devices and 22 ports match
      -
    * - wiring capacitance
-     - 691 fF
+     - 847 fF
      -
    * - I(C1)/I(C2), code 0
      - 0.898 to 0.919
@@ -127,5 +184,5 @@ I(C1)/I(C2) with every tap off and with tap 15 on.
      - 1.06 to 1.20
 
 The planted fault ``tests/faults/q1_unit_on_c2.patch`` moves one of Q1's places off the grid,
-so that unit is drawn as a Q2 unit. LVS reports three Q1 emitters against four, and both rows
-fail too (0.761 and 0.962 at tt).
+so that unit is drawn as a Q2 unit. LVS reports three Q1 emitters against four and 33 Q2
+emitters against 32.

@@ -1,5 +1,5 @@
 * Brokaw core: npn13G2 pair, R1, tapped R2 with trim switches, heaters
-.subckt core C1 C2 VB VSS VSSH HC TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
+.subckt core C1 C2 VB VSS VSSH HC HN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 
 * Q1, four units, one instance each so every unit draws its own mismatch
 XQ1_1 C1 VB E VSS npn13G2 Nx=1 selft=0
@@ -163,5 +163,24 @@ XH5 HC HC HM3 VSS npn13G2 Nx=1 selft=0
 XH6 HM3 HM3 VSSH VSS npn13G2 Nx=1 selft=0
 XH7 HC HC HM4 VSS npn13G2 Nx=1 selft=0
 XH8 HM4 HM4 VSSH VSS npn13G2 Nx=1 selft=0
+
+* steered near heaters, single units around the pair, each diode connected
+* Nx=1, the kit's drawn cell: 16 share about 34 mA, 2.1 mA each at typical, just under IKF
+XHN1 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN2 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN3 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN4 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN5 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN6 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN7 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN8 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN9 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN10 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN11 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN12 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN13 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN14 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN15 HN HN VSSH VSS npn13G2 Nx=1 selft=0
+XHN16 HN HN VSSH VSS npn13G2 Nx=1 selft=0
 
 .ends core

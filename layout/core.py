@@ -21,29 +21,33 @@ POSITIONS = ROOT / "build/layout/core_positions.json"
 
 # pair array and heaters, in um
 PITCH = 9.0
-Q1_PLACES = [(-2.5, -2.5), (-0.5, -0.5), (0.5, 0.5), (2.5, 2.5)]
-HEATER_DISTANCE = 46.0
-HEATER_OFFSET = 16.55
+Q1_PLACES = [(-2.5, 0.5), (-0.5, -2.5), (0.5, 2.5), (2.5, -0.5)]
+NEAR_DISTANCE = 40.5
+NEAR_OFFSETS = (15.055, 24.0)
+HEATER_DISTANCE = 48.5
+HEATER_OFFSET = 22.615
 DRIVER = (0.0, 300.0)
 GUARD = 36.5
 HC_RING = HEATER_DISTANCE + 5.0
-VSSH_RING = HEATER_DISTANCE + 7.0
+VSSH_RING = HEATER_DISTANCE + 10.0
 
 # resistor rows and tap switches
 RES_PITCH = 3.4
-RES_TOP = -72.5
+RES_TOP = -VSSH_RING - 19.5
 ROW_PITCH = 18.6
 R1_COLUMNS = (2, 7, 12, 17, 22, 27)
 COLUMNS = 30
 NEAR, FAR = 1.0, 2.0  # track distance beyond a resistor's ends (R2 near, R1 far)
-FEED_E2, FEED_E = -55.0, -57.0
+FEED_E2, FEED_E = -VSSH_RING - 2.0, -VSSH_RING - 4.0
 
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
 LAYERS = {name: layout.layer(number, 0) for name, number in
-          dict(activ=1, poly=5, cont=6, m1=8, m2=10, psd=14, via1=19, via2=29, m3=30, via3=49, m4=50, via4=66, m5=67).items()}
-LABEL_LAYERS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
+          dict(activ=1, poly=5, cont=6, m1=8, m2=10, psd=14, via1=19, via2=29, m3=30, via3=49, m4=50, via4=66, m5=67,
+               tv1=125, tm1=126, tv2=133, tm2=134).items()}
+LABEL_LAYERS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25),
+                "tm2": (134, 25)}
 
 
 def box(layer, x1, y1, x2, y2):
@@ -57,8 +61,9 @@ def wire(layer, points, width=0.4):
         box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-VIAS = [("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3", "via3", "m4"), ("m4", "via4", "m5")]
-METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = [("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3", "via3", "m4"), ("m4", "via4", "m5"), ("m5", "tv1", "tm1"),
+        ("tm1", "tv2", "tm2")]
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 
 
 def stack(x, y, lower, upper):
@@ -67,6 +72,24 @@ def stack(x, y, lower, upper):
         box(below, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         box(above, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# cut size, cuts a side and pitch, and pad half widths, for the heaters' current
+CUTS = {"via1": (0.19, 3, 0.5), "via2": (0.19, 3, 0.5), "via3": (0.19, 3, 0.5), "via4": (0.19, 3, 0.5),
+        "tv1": (0.42, 2, 0.84), "tv2": (0.9, 1, 0.0)}
+PADS = {"m1": 0.8, "m2": 0.8, "m3": 0.8, "m4": 0.8, "m5": 0.8, "tm1": 1.2, "tm2": 1.2}
+
+
+def array(x, y, lower, upper):
+    """Stacked via arrays for a few mA: nine cuts a level below Metal5, four TopVia1, one TopVia2."""
+    for below, cut, above in VIAS[METALS.index(lower):METALS.index(upper)]:
+        size, count, pitch = CUTS[cut]
+        for metal in (below, above):
+            box(metal, x - PADS[metal], y - PADS[metal], x + PADS[metal], y + PADS[metal])
+        for i in range(count):
+            for j in range(count):
+                cx, cy = x + (i - (count - 1) / 2) * pitch, y + (j - (count - 1) / 2) * pitch
+                box(cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
 def label(layer, text, x, y):
@@ -192,7 +215,7 @@ for sign, middle in ((1, "HM1"), (-1, "HM2")):
     wire("m3", [(-s + LOOP, sign * d), (-s + LOOP, sign * HC_RING)])
     stack(-s + LOOP, sign * HC_RING, "m3", "m5")
     wire("m3", [(s, sign * d), (s, sign * VSSH_RING)])
-    stack(s, sign * VSSH_RING, "m3", "m5")
+    array(s, sign * VSSH_RING, "m3", "tm1")
 # left and right: upper unit on top
 for sign, middle in ((-1, "HM3"), (1, "HM4")):
     x = sign * d
@@ -201,10 +224,56 @@ for sign, middle in ((-1, "HM3"), (1, "HM4")):
     wire("m3", [(x + LOOP, s), (x + LOOP, s + 2), (sign * HC_RING, s + 2)])
     stack(sign * HC_RING, s + 2, "m3", "m5")
     wire("m3", [(x, -s), (x, -s - 2), (sign * VSSH_RING, -s - 2)])
-    stack(sign * VSSH_RING, -s - 2, "m3", "m5")
-for ring, net in ((HC_RING, "HC"), (VSSH_RING, "VSSH")):
-    wire("m5", [(-ring, -ring), (ring, -ring), (ring, ring), (-ring, ring), (-ring, -ring)], 1.0)
-    label("m5", net, 0.0, ring)
+    array(sign * VSSH_RING, -s - 2, "m3", "tm1")
+
+
+# near heaters of the steered mode, all in one orientation: collector and base joined on an M1
+# plate above the unit and stacked up to HN, the emitter stacked to Metal5 and moved sideways
+# by JOG before it rises to its VSSH strap
+JOG = 4.5
+
+
+def near_heater(name, x, y):
+    place(npn, x, y)
+    box("m1", x - 1.2, y + 1.01, x + 1.6, y + 2.9)
+    box("m1", x + 0.9, y - 1.26, x + 1.6, y - 1.02)
+    box("m1", x + 1.3, y - 1.26, x + 1.6, y + 1.01)
+    array(x, y + 2.1, "m1", "tm2")
+    array(x, y, "m2", "m5")
+    side = 1 if x > 0 else -1
+    wire("m5", [(x, y), (x + side * JOG, y)], 2.0)
+    array(x + side * JOG, y, "m5", "tm1")
+    if abs(y) > abs(x):
+        wire("tm1", [(x + side * JOG, y), (x + side * JOG, (1 if y > 0 else -1) * VSSH_RING)], 2.4)
+    else:
+        wire("tm1", [(x + side * JOG, y), (side * VSSH_RING, y)], 2.4)
+    positions[name] = [x, y]
+
+
+near = [(x, y) for y in (NEAR_DISTANCE, -NEAR_DISTANCE)
+        for x in (-NEAR_OFFSETS[1], -NEAR_OFFSETS[0], NEAR_OFFSETS[0], NEAR_OFFSETS[1])]
+near += [(y, x) for x, y in near]
+for number, (x, y) in enumerate(near, 1):
+    near_heater(f"XHN{number}", x, y)
+    # Each unit's p+ ring ends under 0.5 um from the guard ring, so pSD fills the gap, and on the
+    # bottom row, where the Activ rings are 0.02 um apart, Activ too.
+    if abs(y) > abs(x):
+        inward = 1 if y > 0 else -1
+        box("psd", x - 3.35, inward * GUARD, x + 3.35, y - inward * 3.0)
+        if y < 0:
+            box("activ", x - 3.15, y + 3.5, x + 3.15, -GUARD)
+    else:
+        inward = 1 if x > 0 else -1
+        box("psd", inward * GUARD, y - 3.33, x - inward * 3.0, y + 3.78)
+
+# rings: HC on Metal5 (under 1 mA). HN and VSSH carry up to 38 mA in the steered mode, HN on a
+# 6.4 um TopMetal2 ring over the near heaters and VSSH on a 6 um TopMetal1 ring outside HC, both
+# under 7 mA/um against the kit's 16 and 15. The VSSH ring's drop sets most of the spread of the
+# heaters' currents, which is why it is 6 um and not the 2.5 um that the current alone needs.
+for layer, net, radius, width in (("m5", "HC", HC_RING, 1.0), ("tm1", "VSSH", VSSH_RING, 6.0),
+                                  ("tm2", "HN", NEAR_DISTANCE, 6.4)):
+    wire(layer, [(-radius, -radius), (radius, -radius), (radius, radius), (-radius, radius), (-radius, -radius)], width)
+    label(layer, net, 0.0, radius)
 
 
 # resistor rows: R1 in six columns of every row, R2 in the rest, dummies at the ends

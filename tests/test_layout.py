@@ -24,7 +24,9 @@ def test_every_device_is_placed(drawn):
     assert sum(name.startswith("XQ1_") for name in names) == 4
     assert sum(name.startswith("XQ2_") for name in names) == 32
     assert sum(name.startswith("XS") for name in names) == 15
-    assert len(names) == 148
+    assert sum(name.startswith("XHN") for name in names) == 16
+    assert sum(name.startswith("XH") and not name.startswith("XHN") for name in names) == 8
+    assert len(names) == 164
 
 
 def test_q1_shares_the_pair_centroid(drawn):
@@ -35,6 +37,8 @@ def test_q1_shares_the_pair_centroid(drawn):
         assert sum(place[axis] for place in q1) == pytest.approx(0.0, abs=1e-9)
         assert sum(place[axis] for place in pair) == pytest.approx(0.0, abs=1e-9)
         assert sorted(place[axis] / pitch for place in q1) == [-2.5, -0.5, 0.5, 2.5]
+    # on both diagonals, so that a source off the axes heats Q1 as it heats Q2
+    assert sum(x * y for x, y in q1) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_heating_balances_the_pair_and_resistors(drawn):
@@ -44,6 +48,14 @@ def test_heating_balances_the_pair_and_resistors(drawn):
     assert abs(rises["resistor_difference_k"]) < 0.3
     # the heaters alone must also give the pair its 15 K
     assert 14 < rises["q2_k"] < 30
+
+
+def test_steering_balances_the_pair(drawn):
+    _, _, groups = heating.read_steering_positions(POSITIONS)
+    assert len(groups["near"]) == 16 and all(name.startswith("XHN") for name in groups["near"])
+    result = heating.steering_map(POSITIONS, ROOT / "layout/floorplan.json")
+    assert abs(result["imbalance_percent"]) < 0.05
+    assert abs(result["spread_percent"]) < 0.1
 
 
 def test_garbled_positions_are_refused(tmp_path):

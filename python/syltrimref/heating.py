@@ -110,6 +110,16 @@ def mean_rise(rise: Mapping[str, float], names: Sequence[str]) -> float:
 
 
 DEVICE_COUNTS = {"XQ1_": 4, "XQ2_": 32, "XR1_": 18, "XR2_": 56, "XRS": 15, "XH": 8}
+# the steered mode's near heaters, any number, kept out of the XH group that HEAT drives
+STEERED_HEATERS = "XHN"
+
+
+def _grouped(devices: Mapping) -> dict[str, list[str]]:
+    groups = {prefix: sorted(name for name in devices if name.upper().startswith(prefix))
+              for prefix in DEVICE_COUNTS}
+    groups["XH"] = [name for name in groups["XH"] if not name.upper().startswith(STEERED_HEATERS)]
+    groups[STEERED_HEATERS] = sorted(name for name in devices if name.upper().startswith(STEERED_HEATERS))
+    return groups
 
 
 def read_positions(positions_file: Path):
@@ -123,8 +133,7 @@ def read_positions(positions_file: Path):
         raise ValueError(f"unreadable positions in {positions_file}: {error}") from None
     if not isinstance(devices, dict):
         raise ValueError(f"devices in {positions_file} is not a table of names")
-    groups = {prefix: sorted(name for name in devices if name.upper().startswith(prefix))
-              for prefix in DEVICE_COUNTS}
+    groups = _grouped(devices)
     wrong = {prefix: len(groups[prefix]) for prefix, count in DEVICE_COUNTS.items()
              if len(groups[prefix]) != count}
     if wrong:
@@ -557,8 +566,8 @@ def read_floorplan(floorplan_file: Path) -> dict:
 def read_steering_positions(positions_file: Path) -> tuple[dict, float, dict]:
     """Device positions, unit size and the steered map's groups from the layout's positions.
 
-    The groups are q1, q2, r1, r2 (its trim segments included) and near, the XH heaters,
-    of which there may be any number."""
+    The groups are q1, q2, r1, r2 (its trim segments included) and near, the XHN heaters,
+    of which there may be any number. A core without them is steered into its XH heaters."""
     try:
         drawn = json.loads(Path(positions_file).read_text())
         devices = drawn["devices"]
@@ -569,16 +578,16 @@ def read_steering_positions(positions_file: Path) -> tuple[dict, float, dict]:
         raise ValueError(f"unreadable positions in {positions_file}: {error}") from None
     if not isinstance(devices, dict):
         raise ValueError(f"devices in {positions_file} is not a table of names")
-    found = {prefix: sorted(name for name in devices if name.upper().startswith(prefix))
-             for prefix in DEVICE_COUNTS}
+    found = _grouped(devices)
     wrong = {prefix: len(found[prefix]) for prefix, count in STEERED_COUNTS.items()
              if len(found[prefix]) != count}
     if wrong:
         raise ValueError(f"positions file has the wrong device counts: {wrong}")
-    if not found["XH"]:
-        raise ValueError(f"no near heaters (XH) in {positions_file}")
+    near = found[STEERED_HEATERS] or found["XH"]
+    if not near:
+        raise ValueError(f"no near heaters (XHN or XH) in {positions_file}")
     groups = {"q1": found["XQ1_"], "q2": found["XQ2_"], "r1": found["XR1_"],
-              "r2": found["XR2_"] + found["XRS"], "near": found["XH"]}
+              "r2": found["XR2_"] + found["XRS"], "near": near}
     places = {name: _point(name, devices[name]) for names in groups.values() for name in names}
     return places, unit, groups
 
