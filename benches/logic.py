@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""logic bench: trimseq in Icarus around the VREF model, and its reset test."""
+"""logic bench: trimseq in Icarus around the VREF model, its lock-in sequence and its reset test."""
 
 import math
 import os
@@ -20,6 +20,14 @@ STEPS = 2 * CODES
 
 SEQUENCE_SOURCES = RTL + [BENCH / "vref_pkg.sv", BENCH / "vref_model.sv", BENCH / "sequence_tb.sv"]
 RESET_SOURCES = RTL + [BENCH / "reset_tb.sv"]
+LOCKIN_SOURCES = RTL + [BENCH / "lockin_tb.sv"]
+
+# Short lock-in runs, at 1 MHz and 10 MHz. The first has 3 cycles a half period and a warm-up
+# longer than a code, the second a half period of one cycle and a warm-up shorter than a code.
+LOCKIN_RUNS = (
+    {"PeriodCycles": 6, "PairsPerCode": 3, "WarmupPairs": 5, "ClockNs": 1000},
+    {"PeriodCycles": 2, "PairsPerCode": 2, "WarmupPairs": 1, "ClockNs": 100},
+)
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 MESSAGE = re.compile(r"^FAIL: ")
@@ -96,6 +104,21 @@ def procedure_check(readings, model_best_code):
     return 0, result.code, None
 
 
+def lockin_halves(settings):
+    """Half periods of a lock-in sequence: four a pair of periods, over the warm-up and 16 codes."""
+    return 4 * (settings["WarmupPairs"] + 16 * settings["PairsPerCode"])
+
+
+def lockin_check(figures, settings):
+    """Failed checks (0 or 1) and a message when a lock-in run checked another number of halves,
+    which means that the testbench stopped early or ran with other parameters than these."""
+    expected = lockin_halves(settings)
+    if figures["halves"] != expected:
+        return 1, (f"FAIL: lock-in run {settings} checked {figures['halves']} half periods, "
+                   f"expected {expected}")
+    return 0, None
+
+
 def run(command, folder):
     done = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
@@ -104,11 +127,14 @@ def run(command, folder):
     return done.stdout
 
 
-def simulate(name, sources, folder, plusargs=()):
+def simulate(name, sources, folder, plusargs=(), top=None, parameters=None):
+    top = top or f"{name}_tb"
     image = folder / f"{name}.vvp"
+    overrides = [f"-P{top}.{key}={value}" for key, value in (parameters or {}).items()]
     if not (MODEL_PARAMETERS / "syltrimref_params.svh").is_file():
         raise BenchError(f"no {MODEL_PARAMETERS / 'syltrimref_params.svh'}; run make model first")
-    run(["iverilog", "-g2012", "-Wall", "-I", BENCH, "-I", MODEL_PARAMETERS, "-s", f"{name}_tb", "-o", image, *sources], folder)
+    run(["iverilog", "-g2012", "-Wall", "-I", BENCH, "-I", MODEL_PARAMETERS, "-s", top, *overrides,
+         "-o", image, *sources], folder)
     output = run(["vvp", "-n", image, *plusargs], folder)
     (folder / f"{name}.log").write_text(output)
     return output
@@ -126,13 +152,27 @@ def main():
     reset, reset_messages = parse_output(
         simulate("reset", RESET_SOURCES, folder), ("failures", "unknown_outputs"))
 
+    lockin_failures, lockin_messages, halves = 0, [], 0
+    for number, settings in enumerate(LOCKIN_RUNS, start=1):
+        figures, messages = parse_output(
+            simulate(f"lockin_{number}", LOCKIN_SOURCES, folder, top="lockin_tb",
+                     parameters=settings),
+            ("failures", "halves"))
+        count_failed, message = lockin_check(figures, settings)
+        lockin_failures += figures["failures"] + count_failed
+        lockin_messages += messages + ([message] if message else [])
+        halves += figures["halves"]
+
     procedure_failures, code, message = procedure_check(read_readings(readings_file),
                                                         sequence["model_best_code"])
-    for line in sequence_messages + reset_messages + ([message] if message else []):
+    messages = sequence_messages + reset_messages + lockin_messages + ([message] if message else [])
+    for line in messages:
         print(line, file=sys.stderr)
 
-    print(f"failures = {sequence['failures'] + reset['failures'] + procedure_failures}")
+    failures = sequence["failures"] + reset["failures"] + lockin_failures + procedure_failures
+    print(f"failures = {failures}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
+    print(f"lockin_halves = {halves}")
     print(f"model_best_code = {sequence['model_best_code']}")
     if code is not None:
         print(f"procedure_code = {code}")

@@ -68,7 +68,8 @@ RTEST test_s test 1k
 VTCLK tclk_s 0 {clock}
 RTCLK tclk_s tclk 1k
 {trim_pins}
-Xseq tclk rstn test trim0 trim1 trim2 trim3 vddd vss {taps} ah trimseq_cosim
+RLOCKIN lockin 0 1k
+Xseq tclk rstn test lockin trim0 trim1 trim2 trim3 vddd vss {taps} ah as ast trimseq_cosim
 Xip vdd vss vssh vddd vref {taps} ah syltrimref
 .include {adc_load}
 .options method=gear klu

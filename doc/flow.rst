@@ -15,9 +15,14 @@ which cut detailed routing from 137 s to 56 s on this block.
 Constraints
 -----------
 
-``flow/trimseq/constraint.sdc`` clocks TCLK at 10 MHz, the tester's fastest step clock. TEST,
-RSTN and TRIM arrive half a period after TCLK, and the outputs are required 20 ns before the
-next edge. The outputs drive the sg13g2_buf_1 cells beside the analog macro.
+``flow/trimseq/constraint.sdc`` clocks TCLK at 10 MHz, the tester's fastest clock in either
+test mode. TEST, LOCKIN, RSTN and TRIM arrive half a period after TCLK, and the outputs are
+required 20 ns before the next edge. The outputs drive the sg13g2_buf_1 cells beside the analog
+macro. The clock's uncertainty is 1 ns for setup and 0.1 ns for hold. With 1 ns on hold as well,
+the lock-in counters' 69 flip-flops each asked for about 0.9 ns of hold padding, and the hold
+repair ran out of buffers before CTS finished. Jitter does not reach a check between launch and
+capture on the same edge, and the tree's skew is timed from the routed clock after CTS, so the
+hold figure keeps only a small allowance.
 
 Sign-off figures
 ----------------

@@ -42,6 +42,8 @@ def test_failures_are_counted_with_their_messages():
     ("logic_reset_garbled.log", ("failures", "unknown_outputs")),
     ("logic_reset_stray_line.log", ("failures", "unknown_outputs")),
     ("logic_sequence_truncated.log", ("failures", "model_best_code")),
+    ("logic_lockin_garbled.log", ("failures", "halves")),
+    ("logic_lockin_truncated.log", ("failures", "halves")),
 ])
 def test_bad_outputs_fail(name, names):
     with pytest.raises(logic.BenchError):
@@ -58,6 +60,45 @@ def test_repeated_or_unexpected_figure_fails():
         logic.parse_output("failures = 0\nfailures = 0\n", ("failures",))
     with pytest.raises(logic.BenchError, match="unexpected"):
         logic.parse_output("failures = 0\nfaults = 1\n", ("failures",))
+
+
+# Lock-in runs
+
+def test_lockin_output_parses():
+    figures, messages = logic.parse_output(case("logic_lockin_good.log"), ("failures", "halves"))
+    assert figures == {"failures": 0, "halves": 212}
+    assert messages == []
+
+
+def test_lockin_misses_are_counted_with_their_messages():
+    figures, messages = logic.parse_output(case("logic_lockin_warmup_order.log"), ("failures", "halves"))
+    assert figures == {"failures": 2, "halves": 132}
+    assert [line.split(",")[0] for line in messages] == ["FAIL: warm-up half 2", "FAIL: warm-up half 3"]
+
+
+def test_lockin_halves():
+    assert logic.lockin_halves({"PeriodCycles": 6, "PairsPerCode": 3, "WarmupPairs": 5}) == 212
+    assert logic.lockin_halves({"PeriodCycles": 2, "PairsPerCode": 2, "WarmupPairs": 1}) == 132
+    assert logic.lockin_halves({"PeriodCycles": 1000, "PairsPerCode": 250, "WarmupPairs": 2000}) == 24000
+
+
+@pytest.mark.parametrize("halves, failed", [(212, 0), (211, 1), (213, 1), (132, 1)])
+def test_lockin_check_counts_the_halves(halves, failed):
+    settings = {"PeriodCycles": 6, "PairsPerCode": 3, "WarmupPairs": 5, "ClockNs": 1000}
+    count_failed, message = logic.lockin_check({"failures": 0, "halves": halves}, settings)
+    assert count_failed == failed
+    assert (message is None) == (failed == 0)
+    if message:
+        assert f"checked {halves} half periods, expected 212" in message
+
+
+def test_odd_period_is_refused(tmp_path):
+    assert shutil.which("iverilog"), "Icarus Verilog not found"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "trimseq", "-Ptrimseq.PeriodCycles=7",
+                           "-o", str(tmp_path / "odd.vvp"), str(ROOT / "rtl" / "trimseq.sv")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "even PeriodCycles" in done.stdout + done.stderr
 
 
 # Readings
@@ -113,3 +154,4 @@ def test_bench_passes_on_the_sequencer(tmp_path):
     assert "failures = 0" in lines
     assert "unknown_outputs = 0" in lines
     assert "procedure_code = 7" in lines
+    assert "lockin_halves = 344" in lines

@@ -7,20 +7,28 @@ module reset_tb;
     localparam time ClockHigh = 100ns;
     localparam time Recovery  = 500ns;
     localparam time Glitch    = 1ns;
+    localparam int  PeriodCycles = 4;
+    localparam int  PairsPerCode = 1;
+    localparam int  WarmupPairs  = 1;
 
     logic        tclk;
     logic        rstn;
     logic        test;
+    logic        lockin;
     logic [3:0]  trim;
     logic [15:1] tap;
     logic        heat;
+    logic        sten;
+    logic        steer;
 
     int failures = 0;
     int unknown_outputs = 0;
 
-    trimseq dut (
-        .TCLK(tclk), .RSTN(rstn), .TEST(test), .TRIM(trim),
-        .TAP(tap), .HEAT(heat)
+    trimseq #(
+        .PeriodCycles(PeriodCycles), .PairsPerCode(PairsPerCode), .WarmupPairs(WarmupPairs)
+    ) dut (
+        .TCLK(tclk), .RSTN(rstn), .TEST(test), .LOCKIN(lockin), .TRIM(trim),
+        .TAP(tap), .HEAT(heat), .STEN(sten), .STEER(steer)
     );
 
     function automatic logic [15:1] one_hot(input int code);
@@ -30,26 +38,38 @@ module reset_tb;
         return taps;
     endfunction
 
-    function automatic int unknown_bits(input logic [15:0] outputs);
+    function automatic int unknown_bits(input logic [17:0] outputs);
         int count = 0;
-        for (int k = 0; k < 16; k++)
+        for (int k = 0; k < 18; k++)
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1)
                 count++;
         return count;
     endfunction
 
     // Every check counts its unknown outputs, then compares the known ones
-    task automatic expect_outputs(input string where, input int code, input logic heated);
+    task automatic expect_all(input string where, input int code, input logic heated,
+                              input logic steering, input logic near);
         int unknown;
-        unknown = unknown_bits({tap, heat});
+        unknown = unknown_bits({tap, heat, sten, steer});
         unknown_outputs += unknown;
         if (unknown > 0)
-            $display("FAIL: %s: %0d unknown outputs (TAP %b HEAT %b)", where, unknown, tap, heat);
-        if (tap !== one_hot(code) || heat !== heated) begin
+            $display("FAIL: %s: %0d unknown outputs (TAP %b HEAT %b STEN %b STEER %b)",
+                     where, unknown, tap, heat, sten, steer);
+        if (tap !== one_hot(code) || heat !== heated || sten !== steering || steer !== near) begin
             failures++;
-            $display("FAIL: %s: TAP %b HEAT %b, expected code %0d heater %b",
-                     where, tap, heat, code, heated);
+            $display("FAIL: %s: TAP %b HEAT %b STEN %b STEER %b, expected code %0d HEAT %b STEN %b STEER %b",
+                     where, tap, heat, sten, steer, code, heated, steering, near);
         end
+    endtask
+
+    // Stepped and normal mode, steering off
+    task automatic expect_outputs(input string where, input int code, input logic heated);
+        expect_all(where, code, heated, 1'b0, 1'b0);
+    endtask
+
+    // Lock-in mode, heater off
+    task automatic expect_steered(input string where, input int code, input logic near);
+        expect_all(where, code, 1'b0, 1'b1, near);
     endtask
 
     task automatic clock_edge();
@@ -63,25 +83,25 @@ module reset_tb;
 
     initial begin
         // Reset with every other pin unknown. TAP follows TRIM in normal mode, so an unknown
-        // TRIM must give an unknown TAP and only HEAT is counted here. The sequencer's own
-        // state shows on TAP once TRIM is known, which the next check covers while RSTN is
+        // TRIM must give an unknown TAP and only HEAT, STEN and STEER are counted here. The
+        // sequencer's own state shows on TAP once TRIM is known, which the next check covers while RSTN is
         // still low. RSTN also starts unknown, because a clear that is low from time zero
         // gives the flip-flops no edge in simulation.
-        {tclk, rstn, test, trim} = 'x;
+        {tclk, rstn, test, lockin, trim} = 'x;
         #Dwell rstn = 1'b0;
         repeat (3) begin
             #Dwell tclk = 1'b1;
             #ClockHigh tclk = 1'bx;
         end
         #Dwell;
-        unknown_outputs += unknown_bits({15'b0, heat});
-        if (heat !== 1'b0) begin
+        unknown_outputs += unknown_bits({15'b0, heat, sten, steer});
+        if (heat !== 1'b0 || sten !== 1'b0 || steer !== 1'b0) begin
             failures++;
-            $display("FAIL: reset with unknown pins: HEAT %b", heat);
+            $display("FAIL: reset with unknown pins: HEAT %b STEN %b STEER %b", heat, sten, steer);
         end
 
         // pins known, reset still low, clock running
-        {tclk, test, trim} = {1'b0, 1'b1, 4'd3};
+        {tclk, test, lockin, trim} = {1'b0, 1'b1, 1'b0, 4'd3};
         #Dwell expect_outputs("reset, pins known", 3, 1'b0);
         steps(3);
         #Dwell expect_outputs("reset, clock running", 3, 1'b0);
@@ -123,6 +143,55 @@ module reset_tb;
         #Recovery expect_outputs("TEST raised again", 0, 1'b0);
         steps(1);
         #Dwell expect_outputs("first step after TEST raised again", 1, 1'b0);
+
+        // Lock-in mode with 2 cycles a half period, one pair of periods for the warm-up and one
+        // a code, so code k starts at edge 9 + 8 k and the sequence ends after edge 136.
+        // LOCKIN rising in the stepped mode clears it at once.
+        lockin = 1'b1;
+        #Glitch expect_outputs("LOCKIN raised at step 1", 0, 1'b0);
+        #Recovery steps(1);
+        #Dwell expect_steered("lock-in, first edge", 0, 1'b1);
+        steps(26);
+        #Dwell expect_steered("lock-in, edge 27", 2, 1'b0);
+
+        // reset in the lock-in sequence
+        rstn = 1'b0;
+        #Glitch expect_outputs("reset at lock-in code 2", 3, 1'b0);
+        steps(3);
+        #Dwell expect_outputs("reset in lock-in mode, clock running", 3, 1'b0);
+        rstn = 1'b1;
+        #Recovery expect_outputs("released in lock-in mode", 0, 1'b0);
+        steps(27);
+        #Dwell expect_steered("lock-in after reset, edge 27", 2, 1'b0);
+
+        // TEST falling in the lock-in sequence
+        test = 1'b0;
+        #Glitch expect_outputs("TEST fallen at lock-in code 2", 3, 1'b0);
+        steps(5);
+        #Dwell expect_outputs("TEST low in lock-in mode, clock running", 3, 1'b0);
+        test = 1'b1;
+        #Recovery expect_outputs("TEST raised again in lock-in mode", 0, 1'b0);
+        steps(1);
+        #Dwell expect_steered("lock-in after TEST raised again, first edge", 0, 1'b1);
+
+        // LOCKIN falling starts the stepped sequence, and rising again in its heated half
+        // turns the heater off at once
+        steps(26);
+        #Dwell lockin = 1'b0;
+        #Glitch expect_outputs("LOCKIN fallen at lock-in code 2", 0, 1'b0);
+        #Recovery steps(20);
+        #Dwell expect_outputs("step 20 after LOCKIN fell", 4, 1'b1);
+        lockin = 1'b1;
+        #Glitch expect_outputs("LOCKIN raised at step 20", 0, 1'b0);
+
+        // whole lock-in sequence, held finished
+        #Recovery steps(136);
+        #Dwell expect_steered("lock-in, edge 136", 15, 1'b1);
+        steps(1);
+        #Dwell expect_outputs("lock-in finished", 3, 1'b0);
+        steps(8);
+        #Dwell expect_outputs("lock-in finished, clock running", 3, 1'b0);
+        lockin = 1'b0;
 
         // normal mode follows TRIM
         test = 1'b0;

@@ -17,9 +17,12 @@ module sequence_tb;
     logic        tclk;
     logic        rstn;
     logic        test;
+    logic        lockin;
     logic [3:0]  trim;
     logic [15:1] tap;
     logic        heat;
+    logic        sten;
+    logic        steer;
     real         vref;
     logic        vref_known;
 
@@ -31,8 +34,8 @@ module sequence_tb;
     string readings_path;
 
     trimseq dut (
-        .TCLK(tclk), .RSTN(rstn), .TEST(test), .TRIM(trim),
-        .TAP(tap), .HEAT(heat)
+        .TCLK(tclk), .RSTN(rstn), .TEST(test), .LOCKIN(lockin), .TRIM(trim),
+        .TAP(tap), .HEAT(heat), .STEN(sten), .STEER(steer)
     );
 
     vref_model model (.tap(tap), .heat(heat), .vref(vref), .known(vref_known));
@@ -45,10 +48,10 @@ module sequence_tb;
     endfunction
 
     task automatic expect_outputs(input string where, input int code, input logic heated);
-        if (tap !== one_hot(code) || heat !== heated) begin
+        if (tap !== one_hot(code) || heat !== heated || sten !== 1'b0 || steer !== 1'b0) begin
             failures++;
-            $display("FAIL: %s: TAP %b HEAT %b, expected code %0d heater %b",
-                     where, tap, heat, code, heated);
+            $display("FAIL: %s: TAP %b HEAT %b STEN %b STEER %b, expected code %0d heater %b, no steering",
+                     where, tap, heat, sten, steer, code, heated);
         end
     endtask
 
@@ -72,7 +75,7 @@ module sequence_tb;
         // Every pin is unknown until the supplies are up. Pins held known from time zero would
         // give the flip-flops no clearing edge in simulation and leave them unknown.
         #PowerUp;
-        {tclk, rstn, test, trim} = {1'b0, 1'b0, 1'b0, TrimCode};
+        {tclk, rstn, test, lockin, trim} = {1'b0, 1'b0, 1'b0, 1'b0, TrimCode};
         #ResetHold rstn = 1'b1;
         #ResetToTest test = 1'b1;
         #Settle expect_outputs("after TEST rises", 0, 1'b0);

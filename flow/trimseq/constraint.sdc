@@ -1,11 +1,16 @@
 current_design trimseq
 
-# tester step clock, at most 10 MHz
+# tester clock, stepped or free-running, at most 10 MHz
 create_clock -name tclk -period 100 [get_ports TCLK]
-set_clock_uncertainty 1 [get_clocks tclk]
+set_clock_uncertainty -setup 1 [get_clocks tclk]
 
-# tester pins change half a period from the clock; TRIM is static in normal mode
-set_input_delay 50 -clock tclk [get_ports {TEST TRIM*}]
+# Hold keeps only a small uncertainty, because jitter cannot reach a same-edge check and the
+# tree's skew is timed after CTS. The setup figure on hold asked about 0.9 ns of padding on
+# every short counter path, and the repair ran out of buffers.
+set_clock_uncertainty -hold 0.1 [get_clocks tclk]
+
+# tester pins change half a period from the clock; TRIM is static in normal mode, LOCKIN in test mode
+set_input_delay 50 -clock tclk [get_ports {TEST LOCKIN TRIM*}]
 set_input_delay 50 -clock tclk [get_ports RSTN]
 set_output_delay 20 -clock tclk [all_outputs]
 
