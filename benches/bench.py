@@ -71,9 +71,16 @@ def live_hints(head, folder, code=7, heat=0, ip="syltrimref", start=None):
     Newton does not find the closed loop from zero, so every DC analysis starts from the last
     point of this run. It starts near the live state with the supplies already up, so a fault
     in the start-up circuit cannot hand the DC benches a dead state. With start (the hints of
-    an earlier run) every node begins where that run ended, which turns only the heater on."""
+    an earlier run) every node begins where that run ended, which turns only the heater on.
+
+    The steered driver's own nodes are left out of that start. Held at their rails with STEN
+    low, they settle within nanoseconds, but set by .ic beside the supply's they stopped the
+    first step with a timestep too small on its source's gate."""
     name = f"settle_{code}_{heat}"
-    initial = start.read_text().replace(".nodeset", ".ic") if start else SETTLE_START
+    initial = SETTLE_START
+    if start:
+        initial = "\n".join(line.replace(".nodeset", ".ic") for line in start.read_text().splitlines()
+                            if ".xsteer." not in line)
     deck = "\n".join([head, dc_environment(code, heat, ip), initial, ".options method=gear",
                        ".control", f"tran 0.1u {SETTLE_TIME:g} {SETTLE_TIME - 1e-6:g} uic",
                        "set filetype=ascii", f"write {name}.raw", ".endc", ".end", ""])

@@ -69,6 +69,13 @@ XRR fb VSSH VSS rppd w=4u l=52u
 * 1.5 V of VSD against under 0.5 V of saturation voltage
 XMPO source gate VDD VDD sg13_hv_pmos w=2000u l=0.5u ng=200
 
+* off-state bleeders, 0.5u/80u, about 0.45 uA each while STEN is low
+* Off and unbiased, the heaters' nodes floated near zero volts on leakage, and ngspice then needed
+* gmin stepping at every operating point of the whole reference. A small forward bias keeps them
+* at a defined voltage, about 0.6 V, through VSSH.
+XMBS source enable VDD VDD sg13_hv_pmos w=0.5u l=80u
+XMBN HN enable VDD VDD sg13_hv_pmos w=0.5u l=80u
+
 * steering switches
 * 800u/0.45u: 3 Ohm at typical and 4.4 Ohm at ss and -20 C. The gate drive is VDD less the heater
 * voltage, so the switch sets the headroom; this width holds the current down to 2.5 V at ss and -20 C.
