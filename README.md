@@ -9,17 +9,26 @@ high and driven with about 0.9 mA, warm the pair and R1/R2 by about 15 K. In tes
 with the heater off and then on, and the code whose VREF does not move under heating has its
 curvature peak near 32.5 C, the middle of the range.
 
+Beside that test mode, which the specification's rows judge, a lock-in test mode serves silicon,
+where the heaters warm the pair by tens of millikelvin rather than 15 K. A steered driver sends
+about 34 mA either into 16 single npn13G2 heaters in a ring around the pair or into dump heaters
+300 um away, as a 1 kHz square wave, so the die's power and the supply current do not move. The
+tester reads VREF's component in phase with the steering at each code, and a line through those
+readings gives the code.
+
 ```
- VDD ──┬──────────────┬──────────────┬──────────────┬──────────────┐
-       │ load         │ amp          │ bias         │ startup      │ heater
-       │ RL1   RL2    │ two-stage,   │ divider to VB│ injects into │ 40 x VREF/R from
-       │ D1    D2 ────┤ indirect     │ VREF-referred│ VREF until   │ an hv PMOS into HC
-       │ MC1   MC2 hv │ Miller       │ currents (NB)│ the bias     │      │
-       │ cascodes     │      OUT ────┼── VREF ──────┼── flows      │      │
- ┌─────┴──────────────┴──────────────┴────┴─VB─────┴──────────────┴──────┴─────┐
- │ core: Q1, Q2, R1, tapped R2 with 15 lv NMOS tap switches, 4 x 2 heaters, VSSH│
- └──────────────────────────────────────────────────────────────────────────────┘
- TCLK RSTN TEST TRIM[3:0] ──► trimseq (SystemVerilog, VDDD) ──► sg13g2_buf_1 ──► TAP[15:1], HEAT
+ VDD ──┬──────────────┬──────────────┬──────────────┬──────────────┬──────────────┐
+       │ load         │ amp          │ bias         │ startup      │ heater       │ steer
+       │ RL1   RL2    │ two-stage,   │ divider to VB│ injects into │ 40 x VREF/R  │ 100 x VREF/R,
+       │ D1    D2 ────┤ indirect     │ VREF-referred│ VREF until   │ from an hv   │ switched to HN
+       │ MC1   MC2 hv │ Miller       │ currents (NB)│ the bias     │ PMOS into HC │ or to 16 dump
+       │ cascodes     │      OUT ────┼── VREF ──────┼── flows      │      │       │ heaters  │
+ ┌─────┴──────────────┴──────────────┴────┴─VB─────┴──────────────┴──────┴───────┴──────────┴─┐
+ │ core: Q1, Q2, R1, tapped R2 with 15 lv NMOS tap switches, 4 x 2 heaters on HC,             │
+ │ 16 near heaters on HN, VSSH                                                                │
+ └────────────────────────────────────────────────────────────────────────────────────────────┘
+ TCLK RSTN TEST LOCKIN TRIM[3:0] ──► trimseq (SystemVerilog, VDDD) ──► sg13g2_buf_1
+                                     ──► TAP[15:1], HEAT, STEN, STEER
 ```
 
 ## Results
@@ -126,7 +135,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | folder | contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block (core, load, amp, bias, startup, heater, wires, tapbuf), the macro `bgr` and the whole IP `syltrimref` |
+| `ip/` | one SPICE subcircuit a block (core, load, amp, bias, startup, heater, steer, wires, tapbuf), the macro `bgr` and the whole IP `syltrimref` |
 | `rtl/` | the test-mode sequencer `trimseq` |
 | `model/` | the Verilog-A model of VREF, its fitted parameters and their writers |
 | `benches/` | the ngspice deck and the Python command benches that signoff runs, and one block bench (`benches/blocks/`) |
