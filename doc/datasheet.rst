@@ -32,7 +32,7 @@ Pins
      - ground
      - 0 V
      - heater return only, joined to VSS outside the macro so that the heater current of about
-       0.9 mA never flows in the core's ground
+       0.9 mA (34 mA in the lock-in mode) never flows in the core's ground
    * - VDDD
      - supply
      - 1.08 to 1.32 V
@@ -49,10 +49,15 @@ Pins
      - input
      - VDDD
      - 1 selects test mode and starts the sequence
+   * - LOCKIN
+     - input
+     - VDDD
+     - with TEST, 1 selects the lock-in mode and 0 the stepped mode
    * - TCLK
      - input
      - VDDD
-     - tester step clock, up to 10 MHz, one step a rising edge
+     - tester clock, up to 10 MHz: one step a rising edge in the stepped mode, free-running at
+       1 MHz (f_h = 1 kHz) in the lock-in mode
    * - RSTN
      - input
      - VDDD
