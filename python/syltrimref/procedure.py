@@ -128,3 +128,59 @@ def level_code(
     # An exact tie takes the lower code, the higher VREF of the two.
     distances = [abs(value - target) for value in off]
     return min(range(CODES), key=lambda code: (distances[code], code))
+
+
+@dataclass(frozen=True)
+class LockinResult:
+    code: int
+    zero: float
+    outside: bool
+    slope: float
+    codes: tuple[int, ...]
+
+
+def _line_zero(codes: Sequence[int], values: Sequence[float]) -> tuple[float, float]:
+    """Least-squares line through (code, value); returns its zero and its slope."""
+    count = len(codes)
+    mean_code = sum(codes) / count
+    mean_value = sum(values) / count
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    slope = sum((code - mean_code) * (value - mean_value) for code, value in zip(codes, values)) / spread
+    return mean_code - mean_value / slope, slope
+
+
+def lockin_code(
+    difference: Sequence[float],
+    *,
+    window: int = 6,
+    slope_min: float = 4e-6,
+    slope_max: float = 100e-6,
+) -> LockinResult:
+    """Pick the trim code from the 16 lock-in readings d(k) (volts, near less dump, code 0 first).
+
+    A line is fitted to every code first, then again to the window of codes nearest its zero,
+    and the second zero is rounded. Each reading carries the noise of a whole code's steering,
+    so no single sign change is trusted."""
+    d = _readings("d", difference)
+    if isinstance(window, bool) or not isinstance(window, int) or not 2 <= window <= CODES:
+        raise ValueError(f"window must be a whole number of codes from 2 to {CODES}, got {window!r}")
+
+    # Plausibility, from the line through every code
+    every = tuple(range(CODES))
+    zero, slope = _line_zero(every, d)
+    if not slope_min <= -slope <= slope_max:
+        raise ImplausibleReadings(
+            f"d falls by {-slope * 1e6:.2f} uV a code, outside {slope_min * 1e6:g} to {slope_max * 1e6:g} uV"
+        )
+
+    # The window nearest the first zero, held inside the range
+    first = min(max(math.floor(zero + 0.5) - window // 2, 0), CODES - window)
+    codes = tuple(range(first, first + window))
+    zero, slope = _line_zero(codes, [d[code] for code in codes])
+    if not slope < 0:
+        raise ImplausibleReadings(f"d rises by {slope * 1e6:.2f} uV a code around its zero")
+
+    code = math.floor(zero + 0.5)
+    outside = not 0 <= code <= CODES - 1
+    return LockinResult(code=min(max(code, 0), CODES - 1), zero=zero, outside=outside, slope=slope,
+                        codes=codes)
