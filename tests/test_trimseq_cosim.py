@@ -148,7 +148,7 @@ vvddd vddd 0 {{vddd}}
 {trim_levels}
 
 xlogic tclk rstn test lockin trim0 trim1 trim2 trim3 vddd 0 {a_nodes} ah as ast trimseq_cosim
-xbuffers vddd 0 {a_nodes} ah {tap_nodes} heat tapbuf
+xbuffers vddd 0 {a_nodes} ah as ast {tap_nodes} heat sten steer tapbuf
 
 .control
 tran 1n {stop:.4e} 0 2n
