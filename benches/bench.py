@@ -75,16 +75,27 @@ def live_hints(head, folder, code=7, heat=0, ip="syltrimref", start=None):
 
     The steered driver's own nodes are left out of that start. Held at their rails with STEN
     low, they settle within nanoseconds, but set by .ic beside the supply's they stopped the
-    first step with a timestep too small on its source's gate."""
+    first step with a timestep too small on its source's gate. In two of the 30 mismatch
+    samples the heater-on start from that run still stopped on its first step, at a HEAT
+    heater, and those runs then start near the live state as the heater-off one does."""
     name = f"settle_{code}_{heat}"
-    initial = SETTLE_START
+
+    def deck(initial):
+        return "\n".join([head, dc_environment(code, heat, ip), initial, ".options method=gear",
+                           ".control", f"tran 0.1u {SETTLE_TIME:g} {SETTLE_TIME - 1e-6:g} uic",
+                           "set filetype=ascii", f"write {name}.raw", ".endc", ".end", ""])
+
     if start:
-        initial = "\n".join(line.replace(".nodeset", ".ic") for line in start.read_text().splitlines()
-                            if ".xsteer." not in line)
-    deck = "\n".join([head, dc_environment(code, heat, ip), initial, ".options method=gear",
-                       ".control", f"tran 0.1u {SETTLE_TIME:g} {SETTLE_TIME - 1e-6:g} uic",
-                       "set filetype=ascii", f"write {name}.raw", ".endc", ".end", ""])
-    run(deck, folder, name)
+        lines = start.read_text().splitlines()
+        try:
+            run(deck("\n".join(line.replace(".nodeset", ".ic") for line in lines if ".xsteer." not in line)),
+                folder, name)
+        except BenchError as error:
+            print(f"# the settle run from the earlier hints failed ({error}); it starts near the live "
+                  "state instead", file=sys.stderr)
+            run(deck(SETTLE_START), folder, name)
+    else:
+        run(deck(SETTLE_START), folder, name)
 
     # .nodeset lines for every circuit node at the last point, the supplies' own nodes included
     raw, hints = folder / f"{name}.raw", folder / f"{name}.inc"

@@ -295,8 +295,8 @@ Review of the steered heating plan
 
 The plan for steered heating read by lock-in was read against the drawn core's positions and
 the heater's headroom by hand calculation, before the conduction map at the steering frequency
-existed. Findings 26 to 30 belong to the lock-in bench and the on-chip search, which are not
-built yet, and are listed in ``signoff/pending``.
+existed. Findings 29 and 30 belong to the on-chip search, which is not built yet and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +326,25 @@ built yet, and are listed in ``signoff/pending``.
      - The ``steer`` bench's rows ``steer_vce`` (1.3 V), ``steer_rise`` (0.5 K) and
        ``steer_supply_step`` (1 %) at every corner, and the block bench
        ``benches/blocks/steer.sp`` at ss, 2.7 V, 25 C.
+   * - Two separate DC solutions of the whole reference land 30 to 70 uV apart, against a
+       heating difference of about 15 uV a code at the lock-in rise, so a run with the rise
+       against one without would carry several codes of solver state.
+     - serious
+     - The thermal part scales: each code's dV/dT from one continuous temperature sweep, taken
+       at 25 C plus half the rise, times the map's rise, the R2-to-R1 term analytically, and the
+       imbalance from one run with Q1 0.5 K warmer (millivolts), scaled to the map's imbalance.
+     - The ``lockin`` bench's row ``lockin_code_error`` at every corner. The 30 mismatch seeds
+       are not run yet (``signoff/pending``).
+   * - A transient of whole steering periods costs hours a code with the sampling load.
+     - serious
+     - Two windows, one per steering edge, each from the settled state of its position, with
+       the sampling load, at codes 0, 7 and 15: the settled difference plus 2 f_h times the kick
+       area after the 50 us blanking.
+     - The ``lockin`` bench's row ``lockin_electrical`` (1.4 uV) at every corner.
+   * - The lock-in noise was budgeted at one sigma, and its flicker part was left out.
+     - moderate
+     - The figure is the fitted zero's rms in codes, from the .noise spectrum through the
+       reading's square-wave weighting, blanking and 0.5 s a code and through the line fit,
+       held to 0.1 code at three sigma.
+     - The ``lockin`` bench's row ``lockin_noise``. It is unmet with the present amplifier at tt
+       and slow_cold and listed in ``signoff/pending``.

@@ -33,7 +33,18 @@ readings gives the code.
 
 ## Results
 
-All figures come from `bash .ci/run` in a clean clone of commit de21f4a on 2026-12-24, with an
+Rows marked (da80e93) come from `bash .ci/run` in a clean clone of commit da80e93 on 2026-12-24,
+with an empty HOME and the distribution's own python3 first on PATH. That run took 47 min 57 s and
+ended SIGNOFF FAIL on one row, because 2 of the 30 mismatch seeds of tempco stopped on the first
+step of their heater-on settle run. The settle run now starts near the live state when that
+happens (`benches/bench.py`), which a tt run of tempco's 30 seeds after it checked (design
+notes). Every other row of that run was met or is listed in `signoff/pending`. The other rows
+come from the CI run of de21f4a. The da80e93 run met the same rows, and its tempco, PSRR, phase
+margin and start-up worst cases read within 0.3 of a unit of the de21f4a figures, but not every
+cell of the table was compared. "Three unmet rows" below is the de21f4a run's count, and the
+da80e93 run adds the lock-in noise row.
+
+The CI run of de21f4a was `bash .ci/run` in a clean clone on 2026-12-24, with an
 empty HOME (`signoff run signoff/syltrimref.toml`, whose table is
 `build/signoff/syltrimref/spec/table.md`). The core (pair, R1, R2, trim array, heaters) is
 simulated from the Magic extraction of its drawn layout, which passes DRC, LVS and its own rows
@@ -74,13 +85,19 @@ three unmet rows and the open items in `signoff/pending`. The datasheet is `doc/
 | start-up error 50 us after the supply ramp | startup | 0.0008 % | 0.0017 % | 0.0008 % | 1 % |
 | worst of the other start-up cases (late VDDD, hot plug, supply steps, brown-out, start from 2.0 V) | startup | 0.024 % | 0.0043 % | 0.0071 % | 1 % (project rows) |
 | start-up injector current in the live state | startup | 2e-29 uA | 1e-35 uA | 1e-23 uA | 0.1 uA (project row) |
-| supply current, heater off, sampling load running | supply | 17.5 uA | | | 40 uA at tt |
+| supply current, heater off, sampling load running (da80e93) | supply | 18.5 uA | | | 40 uA at tt |
 | model against transistors, every code, -20 to 85 C | model | 0.070 mV | 0.057 mV | 0.132 mV | 0.3 mV |
 | model's VREF at its procedure's code | model | 1.19815 V | 1.19783 V | 1.20109 V | 1.188 to 1.212 V (project row) |
 | sequencer testbench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
-| routing violations, setup slack (slow), hold slack (fast), 5 % derate | flow | 0, 27.5 ns, 0.088 ns | | | 0, 0 ns, 0 ns |
+| routing violations, setup slack (slow), hold slack (fast), 5 % derate (da80e93) | flow | 0, 26.8 ns, 0.087 ns | | | 0, 0 ns, 0 ns |
+| steered mode: pair's lock-in rise per mW at 1 kHz, imbalance, its spread (da80e93) | steer | 0.0199 K/mW, 0.0003 %, 0.035 % | | | 0.05 %, 0.1 % (project rows) |
+| steered mode: near heaters' power, worst VCE, I(VDD) step (da80e93) | steer | 32.6 mW, 0.947 V, -0.006 % | 31.4 mW, 0.994 V, -0.015 % | 33.3 mW, 0.888 V, 0.003 % | 1.3 V, 1 % (project rows) |
+| steered mode: pair's lock-in rise (da80e93) | steer | 0.646 K | 0.624 K | 0.661 K | 0.5 K (project row) |
+| lock-in code and its error, fitted zero (da80e93) | lockin | 7, 0, 7.08 | 8, 0, 8.11 | 6, 0, 6.45 | 1 code (project row) |
+| lock-in electrical term, worst of codes 0, 7 and 15 (da80e93) | lockin | 0.130 uV | 0.035 uV | 0.051 uV | 1.4 uV (project row) |
+| lock-in noise of the fitted zero, estimate from .noise (da80e93) | lockin | 0.038 code | 0.056 code | 0.031 code | 0.0333 code (project row, unmet) |
 
-In that run `.ci/run` took 33 min 25 s on 8 cores, with a check run of tempco and noise at tt of
+In the run of de21f4a `.ci/run` took 33 min 25 s on 8 cores, with a check run of tempco and noise at tt of
 ours on the same machine for three minutes of it. The benches took, at tt, slow_cold and
 fast_hot: testmode 661, 664 and 673 s, tempco 134, 138 and 140 s, startup 724, 918 and 788 s,
 loop 85, 88 and 514 s, psrr 62, 89 and 653 s, noise 74, 90 and 256 s, heaterloop 68, 71 and 77 s,
