@@ -91,8 +91,7 @@ def live_hints(head, folder, code=7, heat=0, ip="syltrimref", start=None):
             run(deck("\n".join(line.replace(".nodeset", ".ic") for line in lines if ".xsteer." not in line)),
                 folder, name)
         except BenchError as error:
-            print(f"# the settle run from the earlier hints failed ({error}); it starts near the live "
-                  "state instead", file=sys.stderr)
+            (folder / f"{name}_fallback.txt").write_text(f"started near the live state after: {error}\n")
             run(deck(SETTLE_START), folder, name)
     else:
         run(deck(SETTLE_START), folder, name)
