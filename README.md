@@ -37,8 +37,9 @@ Rows marked (da80e93) come from `bash .ci/run` in a clean clone of commit da80e9
 with an empty HOME and the distribution's own python3 first on PATH. That run took 47 min 57 s and
 ended SIGNOFF FAIL on one row, because 2 of the 30 mismatch seeds of tempco stopped on the first
 step of their heater-on settle run. The settle run now starts near the live state when that
-happens (`benches/bench.py`), which a tt run of tempco's 30 seeds after it checked (design
-notes). Every other row of that run was met or is listed in `signoff/pending`. The other rows
+happens (`benches/bench.py`). A tt run of tempco's first 14 seeds on commit 7180224, sample 13
+included, then met the mismatch row with 13.3 ppm/C at worst; the other failing sample was not
+rerun (design notes). Every other row of that run was met or is listed in `signoff/pending`. The other rows
 come from the CI run of de21f4a. The da80e93 run met the same rows, and its tempco, PSRR, phase
 margin and start-up worst cases read within 0.3 of a unit of the de21f4a figures, but not every
 cell of the table was compared. "Three unmet rows" below is the de21f4a run's count, and the
