@@ -42,6 +42,7 @@ SETTLE_START = (".ic v(vref)=1.2 v(xip.xbgr.vb)=1.04 v(xip.xbgr.nb)=0.66 "
                 "v(xip.xbgr.c1)=1.19 v(xip.xbgr.c2)=1.19 "
                 "v(xip.xbgr.xcore.e)=0.39 v(xip.xbgr.xcore.e2)=0.445")
 SETTLE_TIME = 100e-6
+SETTLE_STEP = 0.1e-6
 
 # Newton, gmin and source stepping fail at some points of slow_cold, and ngspice then falls
 # back on a transient from the supplies. Its default 10 us stops while VREF is still slewing,
@@ -75,26 +76,34 @@ def live_hints(head, folder, code=7, heat=0, ip="syltrimref", start=None):
 
     The steered driver's own nodes are left out of that start. Held at their rails with STEN
     low, they settle within nanoseconds, but set by .ic beside the supply's they stopped the
-    first step with a timestep too small on its source's gate. In two of the 30 mismatch
-    samples the heater-on start from that run still stopped on its first step, at a HEAT
-    heater, and those runs then start near the live state as the heater-off one does."""
+    first step with a timestep too small on its source's gate. In some mismatch samples the
+    first step still stopped at a HEAT heater, from the earlier run's end or from the start near
+    the live state. The next start is then tried, the last with a first step ten times shorter,
+    and each start that failed is recorded in the run folder."""
     name = f"settle_{code}_{heat}"
 
-    def deck(initial):
+    def deck(initial, step):
         return "\n".join([head, dc_environment(code, heat, ip), initial, ".options method=gear",
-                           ".control", f"tran 0.1u {SETTLE_TIME:g} {SETTLE_TIME - 1e-6:g} uic",
+                           ".control", f"tran {step:g} {SETTLE_TIME:g} {SETTLE_TIME - 1e-6:g} uic",
                            "set filetype=ascii", f"write {name}.raw", ".endc", ".end", ""])
 
+    starts = [(SETTLE_START, SETTLE_STEP), (SETTLE_START, SETTLE_STEP / 10)]
     if start:
-        lines = start.read_text().splitlines()
+        earlier = "\n".join(line.replace(".nodeset", ".ic") for line in start.read_text().splitlines()
+                            if ".xsteer." not in line)
+        starts.insert(0, (earlier, SETTLE_STEP))
+    failures = []
+    for initial, step in starts:
         try:
-            run(deck("\n".join(line.replace(".nodeset", ".ic") for line in lines if ".xsteer." not in line)),
-                folder, name)
+            run(deck(initial, step), folder, name)
+            break
         except BenchError as error:
-            (folder / f"{name}_fallback.txt").write_text(f"started near the live state after: {error}\n")
-            run(deck(SETTLE_START), folder, name)
+            failures.append(str(error))
     else:
-        run(deck(SETTLE_START), folder, name)
+        raise BenchError(f"no start of {name} settled: {'; '.join(failures)}")
+    if failures:
+        (folder / f"{name}_fallback.txt").write_text("".join(f"start {index} failed: {error}\n"
+                                                             for index, error in enumerate(failures)))
 
     # .nodeset lines for every circuit node at the last point, the supplies' own nodes included
     raw, hints = folder / f"{name}.raw", folder / f"{name}.inc"
