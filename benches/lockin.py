@@ -125,8 +125,8 @@ def slope_deck(head, hints):
     """Every code in one continuous dc sweep around 25 C, stepped out from code 7 as the tempco
     sweep is."""
     start, stop, step = SLOPE_SWEEP
-    lines = [head, bench.dc_environment(code=bench.START_CODE, hints=hints), SLOPE_OPTIONS, ".control",
-             bench.OPTRAN, "op"]
+    lines = [head, bench.dc_environment(code=bench.START_CODE, hints=hints), SLOPE_OPTIONS,
+             bench.FIRST_OP_TEMPERATURE, ".control", bench.OPTRAN, "op"]
     for code in range(bench.START_CODE - 1, -1, -1):
         lines += bench.set_code(code) + ["dc temp 25 25 1"]
     for code in range(bench.CODES):
@@ -248,28 +248,19 @@ def fitted(difference, what):
         raise BenchError(f"the lock-in procedure refused the {what}: {error}") from None
 
 
-def main():
-    started = time.monotonic()
-    header, netlist, folder = bench.signoff_files()
+def thermal_decks(header, netlist, hints):
+    """The DC runs of the thermal part beside the heater-off trim run, by name."""
     head = bench.deck_head("lockin", header, netlist)
     offset_head = bench.deck_head("lockin, Q1 offset", header, netlist, offset_rises())
-    hints_start = time.monotonic()
-    hints = bench.live_hints(head, folder)
-    decks = Decks(folder)
-    decks.minutes["thermal"] += (time.monotonic() - hints_start) / 60
+    return {"positions": steer.steer_deck(head + ".temp 25\n", hints),
+            "offset": bench.trim_deck(offset_head, 0, "offset", hints),
+            "slope": slope_deck(head, hints)}
 
-    decks.add("sweep", bench.sweep_deck(head, hints), "thermal")
-    decks.add("positions", steer.steer_deck(head + ".temp 25\n", hints), "thermal")
-    decks.add("off", bench.trim_deck(head, 0, "off", hints), "thermal")
-    decks.add("offset", bench.trim_deck(offset_head, 0, "offset", hints), "thermal")
-    decks.add("slope", slope_deck(head, hints), "thermal")
-    start = window_start(hints, folder)
-    for code in WINDOW_CODES:
-        for into in ("near", "dump"):
-            decks.add(window_name(code, into), window_deck(head, start, code, into), "electrical")
 
-    # the steered power and the map's rises per watt
-    logs = decks.run(["positions", "off", "offset", "slope"])
+def thermal_part(logs, off, folder):
+    """The thermal d(k), the reading's rise, the steered power and the slope fits' residual.
+
+    off holds the readings of the heater-off trim run, logs those of thermal_decks' runs."""
     values = bench.readings(logs["positions"], "steer_")
     bench.balanced(values)
     power_w = 1e-3 * steer.driver_figures(values)["steered_mw"]
@@ -277,11 +268,9 @@ def main():
     rise = thermal_map["pair_k_per_w"] * power_w
     imbalance_k = (thermal_map["q1_k_per_w"] - thermal_map["q2_k_per_w"]) * power_w
 
-    # Thermal part
     # The halves' temperatures differ by the rise, so the slope at their midpoint times the rise
     # is their difference for a parabola.
     slope, residual = slopes(folder, 25 + rise / 2)
-    off = bench.readings(logs["off"], "trim_")
     shifted = bench.readings(logs["offset"], "trim_")
     bench.balanced(off)
     bench.balanced(shifted)
@@ -293,6 +282,32 @@ def main():
     ratio = lockin.ratio_sensitivity({code: v_off[code] for code in LADDER_CODES}, resistor_ratios())
     thermal = lockin.thermal_difference(slope, rise, imbalance, imbalance_k, [ratio] * bench.CODES,
                                         resistor_rises(thermal_map["rise"], power_w))
+    return thermal, rise, power_w, residual
+
+
+def main():
+    started = time.monotonic()
+    header, netlist, folder = bench.signoff_files()
+    head = bench.deck_head("lockin", header, netlist)
+    hints_start = time.monotonic()
+    hints = bench.live_hints(head, folder)
+    decks = Decks(folder)
+    decks.minutes["thermal"] += (time.monotonic() - hints_start) / 60
+
+    decks.add("sweep", bench.sweep_deck(head, hints), "thermal")
+    decks.add("off", bench.trim_deck(head, 0, "off", hints), "thermal")
+    for name, text in thermal_decks(header, netlist, hints).items():
+        decks.add(name, text, "thermal")
+    start = window_start(hints, folder)
+    for code in WINDOW_CODES:
+        for into in ("near", "dump"):
+            decks.add(window_name(code, into), window_deck(head, start, code, into), "electrical")
+
+    # Thermal part
+    logs = decks.run(["positions", "off", "offset", "slope"])
+    off = bench.readings(logs["off"], "trim_")
+    thermal, rise, power_w, residual = thermal_part(logs, off, folder)
+    v_off = bench.series(off, "off_v")
 
     # the noise run starts at the code of the thermal part alone and is run again if the
     # electrical part moves it

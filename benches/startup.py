@@ -95,22 +95,30 @@ def cases(head):
     return decks
 
 
-def live_deck(head, hints, vdd):
+def live_deck(head, hints, vdd, temperature):
     """Live DC values at codes 7, 0 and 15, and at 2.7 and 3.6 V for code 15.
 
-    Every operating point starts from the last, so the walk between codes keeps to the live
-    state that the hints give at code 7."""
-    lines = [head, bench.dc_environment(code=CODE, hints=hints), ".control", bench.OPTRAN, "op",
+    Each value is the single point of a dc temp sweep at the corner's temperature, which starts
+    from the last solution, so the walk keeps to the live state that the hints give at code 7.
+    The first operating point is solved at 25 C and carried to the corner's temperature by a
+    sweep, because at fast_hot Newton did not converge from the hints at 85 C with the low-noise
+    amplifier, and neither gmin stepping, source stepping nor the transient fallback then did."""
+    here = f"dc temp {temperature:g} {temperature:g} 1"
+    lines = [head, bench.dc_environment(code=CODE, hints=hints), bench.FIRST_OP_TEMPERATURE, ".control",
+             bench.OPTRAN, "op", f"dc temp 25 {temperature:g} {5 if temperature > 25 else -5}", here,
              "let live = v(vref)", 'echo "value_live7 = $&live"',
              "let injector = 1e6*@n.xip.xbgr.xstartup.xmi.nsg13_hv_nmos[ids]",
              'echo "value_injector_ua = $&injector"',
              "let node_a = v(xip.xbgr.xstartup.a)", 'echo "value_node_a_v = $&node_a"',
              *bench.equilibrium_lines("value_", "7")]
-    for code, rest in ((0, bench.walk(CODE, 0)), (15, bench.walk(0, 15))):
-        lines += rest + ["let live = v(vref)", f'echo "value_live{code} = $&live"',
-                         *bench.equilibrium_lines("value_", str(code))]
+    for code, start in ((0, CODE), (15, 0)):
+        step = 1 if code > start else -1
+        for next_code in range(start + step, code + step, step):
+            lines += bench.set_code(next_code) + [here]
+        lines += ["let live = v(vref)", f'echo "value_live{code} = $&live"',
+                  *bench.equilibrium_lines("value_", str(code))]
     for supply in (2.7, 3.6):
-        lines += [f"alter vdds dc={supply}", "op", "let live = v(vref)",
+        lines += [f"alter vdds dc={supply}", here, "let live = v(vref)",
                   f'echo "value_live15_{supply * 10:.0f} = $&live"',
                   *bench.equilibrium_lines("value_", f"15_{supply * 10:.0f}")]
     lines += [f"alter vdds dc={vdd}", ".endc", ".end", ""]
@@ -146,12 +154,13 @@ def main():
     header, netlist, folder = bench.signoff_files()
     head = bench.deck_head("startup", header, netlist)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        raise BenchError("SIGNOFF_VDD is not set")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not (math.isfinite(vdd) and math.isfinite(temperature)):
+        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not set")
 
     def live_values():
         hints = bench.live_hints(head, folder, code=CODE)
-        return bench.readings(bench.run(live_deck(head, hints, vdd), folder, "live"), "value_")
+        return bench.readings(bench.run(live_deck(head, hints, vdd, temperature), folder, "live"), "value_")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         live_job = pool.submit(live_values)

@@ -10,10 +10,11 @@ import statistics
 import sys
 
 import bench
+import lockin
 from bench import BenchError, measure
 from syltrimref import heating
 from syltrimref.level_target import read_target
-from syltrimref.procedure import ImplausibleReadings, choose_code, level_code
+from syltrimref.procedure import ImplausibleReadings, choose_code, level_code, lockin_code
 
 TARGET = bench.ROOT / "python/syltrimref/level_target.json"
 POSITIONS = bench.ROOT / "build/layout/core_positions.json"
@@ -67,7 +68,9 @@ def main():
                           "sweep": bench.sweep_deck(head, hints_off),
                           # code 7 of each heater state from the other state's hints
                           "cold_again": bench.second_start_deck(head, 1, "cold_again", hints_off),
-                          "off_again": bench.second_start_deck(head, 0, "off_again", hints_on)},
+                          "off_again": bench.second_start_deck(head, 0, "off_again", hints_on),
+                          # the steered mode's thermal reading, for the mismatch seeds
+                          **lockin.thermal_decks(header, netlist, hints_off)},
                          folder)
     again = bench.readings(logs["cold_again"], "trim_") | bench.readings(logs["off_again"], "trim_")
     bench.balanced(again)
@@ -97,6 +100,10 @@ def main():
         raise BenchError(f"no level trim target ({error}); run make level-target") from None
     level = pick("the level trim", level_code, v_off, target)
 
+    # the lock-in procedure on the thermal part of the steered reading alone
+    steered, *_ = lockin.thermal_part(logs, off, folder)
+    steered_code = pick("the lock-in procedure", lockin_code, steered.total).code
+
     # the heating difference's step per code at the conduction estimate's rises, from this
     # bench's own slope at the specification's 10 K/mW
     conduction = heating.conduction_estimate(POSITIONS, power_mw, driver_mw, package_mw)
@@ -123,6 +130,8 @@ def main():
         "level_code_error": abs(level - best),
         "level_tempco_ppm": measure.box_tempco_ppm(temperatures, table[level]),
         "level_vref_v": v_off[level],
+        "lockin_thermal_code": steered_code,
+        "lockin_thermal_code_error": abs(steered_code - best),
         "package_mw": package_mw,
         "model_step_uv": 1e6 * slope * rise,
         "local_rise_mk": 1e3 * conduction["local_rise_k"],
