@@ -359,10 +359,6 @@ def walk(start, end, heat=0):
     return lines
 
 
-# The sweeps start from an operating point at 25 C, where Newton converges from the corner's
-# hints as in every trim run. At fast_hot, 85 C, Newton failed from the hints with the low-noise
-# amplifier, and gmin stepping then landed on the latched state near VDD.
-FIRST_OP_TEMPERATURE = ".temp 25"
 TEMPERATURES = list(range(-20, 90, 5))
 # largest VREF change between neighbouring points of a sweep; the steepest code moves about
 # 0.5 mV in 5 K, a point on a false solution by tens of mV
@@ -377,7 +373,7 @@ def sweep_deck(head, hints):
     Every code change is solved as the first point of a dc sweep, which starts from the last
     solution. An op there gives the same points, but at fast_hot each op fell back on gmin
     stepping and took about 9 s, against under a second for a sweep point."""
-    lines = [head, dc_environment(code=7, hints=hints), FIRST_OP_TEMPERATURE, ".control", OPTRAN, "op"]
+    lines = [head, dc_environment(code=7, hints=hints), ".control", OPTRAN, "op"]
     for code in range(6, -1, -1):
         lines += set_code(code) + ["dc temp 25 25 1"]
     for code in range(CODES):
@@ -394,7 +390,7 @@ def chain_deck(head, hints, codes):
     ngspice solves the first point of a dc temp sweep afresh, and at slow_cold some sweeps
     landed on points that are not solutions of the circuit. A chain does not, but each of its
     points costs an op, so only the codes whose sweep failed are run this way."""
-    lines = [head, dc_environment(code=7, hints=hints), FIRST_OP_TEMPERATURE, ".control", OPTRAN, "op"]
+    lines = [head, dc_environment(code=7, hints=hints), ".control", OPTRAN, "op"]
     position = 7
     for code in codes:
         lines += walk(position, code)

@@ -125,8 +125,8 @@ def slope_deck(head, hints):
     """Every code in one continuous dc sweep around 25 C, stepped out from code 7 as the tempco
     sweep is."""
     start, stop, step = SLOPE_SWEEP
-    lines = [head, bench.dc_environment(code=bench.START_CODE, hints=hints), SLOPE_OPTIONS,
-             bench.FIRST_OP_TEMPERATURE, ".control", bench.OPTRAN, "op"]
+    lines = [head, bench.dc_environment(code=bench.START_CODE, hints=hints), SLOPE_OPTIONS, ".control",
+             bench.OPTRAN, "op"]
     for code in range(bench.START_CODE - 1, -1, -1):
         lines += bench.set_code(code) + ["dc temp 25 25 1"]
     for code in range(bench.CODES):

@@ -30,8 +30,7 @@ def fit_deck(head, hints):
     """All codes, heater off, on the fit's temperatures, each sweep from 22.5 C outward."""
     # code changes are solved as the first point of a sweep, as in bench.sweep_deck, because an
     # op there falls back on gmin stepping at fast_hot
-    lines = [head, bench.dc_environment(code=7, hints=hints), bench.FIRST_OP_TEMPERATURE, ".control",
-             bench.OPTRAN, "op"]
+    lines = [head, bench.dc_environment(code=7, hints=hints), ".control", bench.OPTRAN, "op"]
     for code in range(6, -1, -1):
         lines += bench.set_code(code) + ["dc temp {0:g} {0:g} 1".format(FIT_UP[0])]
     for code in range(bench.CODES):

@@ -95,38 +95,24 @@ def cases(head):
     return decks
 
 
-def live_deck(head, hints, vdd, temperature):
+def live_deck(head, hints, vdd):
     """Live DC values at codes 7, 0 and 15, and at 2.7 and 3.6 V for code 15.
 
-    Each value is the last point of a dc temp sweep from 25 C to the corner's temperature, whose
-    first point starts from the last solution, so the walk keeps to the live state that the
-    hints give at code 7. At fast_hot with the low-noise amplifier Newton converged from the
-    hints at 25 C but not at 85 C, where neither gmin stepping, source stepping nor the transient
-    fallback then found the operating point, and a sweep's first point is solved in the same way."""
-    points = max(1, math.ceil(abs(temperature - 25) / 5))
-    sweep = f"dc temp 25 {temperature:g} {(temperature - 25) / points if temperature != 25 else 1:g}"
-    last = 0 if temperature == 25 else points
-
-    def reading(name):
-        return [f"let live = v(vref)[{last}]", f'echo "value_live{name} = $&live"',
-                f"let balance = v(xip.xbgr.d1)[{last}]-v(xip.xbgr.d2)[{last}]",
-                f"let headroom1 = v(xip.xbgr.d1)[{last}]-v(xip.xbgr.c1)[{last}]",
-                f"let headroom2 = v(xip.xbgr.d2)[{last}]-v(xip.xbgr.c2)[{last}]",
-                f'echo "value_balance{name} = $&balance"',
-                f'echo "value_headroom1_{name} = $&headroom1"', f'echo "value_headroom2_{name} = $&headroom2"']
-
-    lines = [head, bench.dc_environment(code=CODE, hints=hints), bench.FIRST_OP_TEMPERATURE, ".control",
-             bench.OPTRAN, "op", sweep, *reading("7"),
+    Every operating point starts from the last, so the walk between codes keeps to the live
+    state that the hints give at code 7."""
+    lines = [head, bench.dc_environment(code=CODE, hints=hints), ".control", bench.OPTRAN, "op",
+             "let live = v(vref)", 'echo "value_live7 = $&live"',
              "let injector = 1e6*@n.xip.xbgr.xstartup.xmi.nsg13_hv_nmos[ids]",
              'echo "value_injector_ua = $&injector"',
-             f"let node_a = v(xip.xbgr.xstartup.a)[{last}]", 'echo "value_node_a_v = $&node_a"']
-    for code, start in ((0, CODE), (15, 0)):
-        step = 1 if code > start else -1
-        for next_code in range(start + step, code + step, step):
-            lines += bench.set_code(next_code) + ["dc temp 25 25 1"]
-        lines += [sweep, *reading(str(code))]
+             "let node_a = v(xip.xbgr.xstartup.a)", 'echo "value_node_a_v = $&node_a"',
+             *bench.equilibrium_lines("value_", "7")]
+    for code, rest in ((0, bench.walk(CODE, 0)), (15, bench.walk(0, 15))):
+        lines += rest + ["let live = v(vref)", f'echo "value_live{code} = $&live"',
+                         *bench.equilibrium_lines("value_", str(code))]
     for supply in (2.7, 3.6):
-        lines += [f"alter vdds dc={supply}", sweep, *reading(f"15_{supply * 10:.0f}")]
+        lines += [f"alter vdds dc={supply}", "op", "let live = v(vref)",
+                  f'echo "value_live15_{supply * 10:.0f} = $&live"',
+                  *bench.equilibrium_lines("value_", f"15_{supply * 10:.0f}")]
     lines += [f"alter vdds dc={vdd}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -160,13 +146,12 @@ def main():
     header, netlist, folder = bench.signoff_files()
     head = bench.deck_head("startup", header, netlist)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    if not (math.isfinite(vdd) and math.isfinite(temperature)):
-        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not set")
+    if not math.isfinite(vdd):
+        raise BenchError("SIGNOFF_VDD is not set")
 
     def live_values():
         hints = bench.live_hints(head, folder, code=CODE)
-        return bench.readings(bench.run(live_deck(head, hints, vdd, temperature), folder, "live"), "value_")
+        return bench.readings(bench.run(live_deck(head, hints, vdd), folder, "live"), "value_")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         live_job = pool.submit(live_values)
