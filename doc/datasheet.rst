@@ -374,6 +374,109 @@ isolated core or a heater far stronger than 1.5 mW, or the package's slow rise r
 of resolution, and each has to be shown on characterised parts first. Until then the level trim is
 the procedure that silicon can use, with its target from those parts.
 
+Steered test mode
+-----------------
+
+Silicon gives the heating procedure about 1 uV a code, so the IP has a second test mode made for
+silicon. A steered driver (``ip/steer.spice``) sends a constant current of about 34 mA either
+into 16 single near heaters around the pair or into two dump heaters 300 um away, placed
+symmetrically about the array's axes. The die's power and the supply current do not follow the
+steering, so only the place of the heat moves. The sequencer steers at f_h = 1 kHz, and the tester
+reads VREF's component in phase with the steering at each code: the mean over the near halves less
+the mean over the dump halves, each half leaving out 50 us after its edge. That difference d(k)
+changes sign at the code whose curvature peak lies at the pair's temperature, as in the
+specification's mode, and a line through d(k) over the codes around the sign change gives the
+code (``syltrimref.procedure.lockin_code``).
+
+The tester holds LOCKIN high, raises TEST and runs TCLK free at 1 MHz. The sequencer then steers
+at code 0 for a warm-up of 2000 period pairs (4 s) while the die and package settle at the steered
+power, and then holds each code for 250 period pairs (0.5 s). The first half of a code's periods
+start near and the second half start dump, so that a linear drift cancels. One trim takes about
+12 s of tester time: 4 s of warm-up and 16 codes of 0.5 s. STEN enables the driver and STEER
+selects the near heaters. HEAT stays low, and the specification's mode is unchanged with LOCKIN
+low.
+
+The conduction map (``syltrimref.heating.steering_map``) gives the rise that the reading sees, with
+image sources on a 300 um die with an isothermal bottom (k = 148 W/m K, diffusivity
+9.1e-5 m2/s), the near and dump heaters, the driver and the heater feeds as surface sources, at
+f_h and with the blanking. The pair reads 0.0199 K per mW steered. Q1 and Q2 read the same rise
+within 0.0003 %, and within 0.035 % with any heater moved by 0.5 um or the source size between 1
+and 3 um. R2 reads 0.33 % more than R1.
+
+The table gives the steer and lockin benches of the CI run of da80e93. The steer bench reads the
+driver at the corner's temperature, and the lockin bench at 25 C, where the tester trims, so their
+powers differ at slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - limit (project rows)
+   * - steered current, power in the near heaters (steer bench)
+     - 34.4 mA, 32.6 mW
+     - 31.6 mA, 31.4 mW
+     - 37.5 mA, 33.3 mW
+     -
+   * - largest heater VCE
+     - 0.947 V
+     - 0.994 V
+     - 0.888 V
+     - 1.3 V
+   * - I(VDD) change from near to dump, share of the steered current
+     - -0.006 %
+     - -0.015 %
+     - 0.003 %
+     - 1 %
+   * - pair's reading rise (steer bench)
+     - 0.646 K
+     - 0.624 K
+     - 0.661 K
+     - at least 0.5 K
+   * - power at 25 C, pair's reading rise (lockin bench)
+     - 32.6 mW, 0.646 K
+     - 30.3 mW, 0.601 K
+     - 35.4 mW, 0.702 K
+     -
+   * - step of d(k) a code
+     - 15.7 uV
+     - 14.5 uV
+     - 17.0 uV
+     -
+   * - lock-in code, fitted zero, best code of the sweep
+     - 7, 7.08, 7
+     - 8, 8.11, 8
+     - 6, 6.45, 6
+     - within 1 code
+   * - electrical term, worst of codes 0, 7 and 15
+     - 0.130 uV
+     - 0.035 uV
+     - 0.051 uV
+     - 1.4 uV
+   * - rms of the fitted zero, estimate from .noise
+     - 0.038 code
+     - 0.056 code
+     - 0.031 code
+     - 0.0333 code
+
+The thermal part of d(k) is each code's slope dV/dT at 25 C from a DC sweep, times the pair's
+reading rise, with the imbalance and R1 and R2 terms from the map. The electrical part comes from
+two 40 us transient windows, one for each steering edge, at codes 0, 7 and 15, with the sampling
+load: the settled difference plus 2 f_h times the kick area after the blanking. Both are far below
+the step. The noise row is unmet at tt and slow_cold with the present error amplifier, whose PMOS
+mirror's flicker noise sets it (see the noise section). Three times the rms must stay within 0.1
+code.
+
+The two modes claim different things. The specification's mode is judged by the specification's
+rows under its lumped model of 10 K/mW, settled, which gives 365 uV a code, and every figure
+above the conduction section holds under that model. The steered mode is built for conduction,
+and its figures rest on the conduction map's estimate of the rise, on DC sweeps and on .noise. It
+has not been measured on silicon, and the map's die, its isothermal bottom and its point sources
+are assumptions that characterised parts must confirm before a production test relies on the
+mode.
+
 Area
 ----
 
