@@ -523,6 +523,30 @@ def temperature_table(head, hints, folder):
     return list(map(float, TEMPERATURES)), [table[code] for code in range(CODES)]
 
 
+def tian_lines(here, node, sweep, low_hz, name, record=""):
+    """Control lines of Tian's two-injection loop gain at the break whose sources are v.{here}vi and
+    i.{here}ii, read at node: the voltage-injection run (vv, iv), the current-injection run (vi2,
+    ii2), and the phase margin, unity-gain frequency, gain margin and gain at low_hz echoed under
+    name.format(figure). record, if given, is a file that takes gain and phase."""
+    lines = [f"alter v.{here}vi acmag=1", f"alter i.{here}ii acmag=0", f"ac {sweep}",
+             f"let vv = v({node})", f"let iv = i(v.{here}vi)", "set voltage_run = $curplot",
+             f"alter v.{here}vi acmag=0", f"alter i.{here}ii acmag=1", f"ac {sweep}",
+             f"let vi2 = v({node})", f"let ii2 = i(v.{here}vi)",
+             "let vv = {$voltage_run}.vv", "let iv = {$voltage_run}.iv",
+             "let loopgain = -1/(1-1/(2*(iv*vi2-vv*ii2)+vv+ii2))",
+             "let gain_db = db(loopgain)", "let phase_deg = 180/pi*cph(loopgain)"]
+    if record:
+        lines.append(f"wrdata {record} gain_db phase_deg")
+    lines += ["meas ac ugf when gain_db=0", "meas ac phase_at_ugf find phase_deg at=ugf",
+              "let margin = 180 + phase_at_ugf", "meas ac f180 when phase_deg=-180",
+              "meas ac gain_at_f180 find gain_db at=f180", "let gain_margin = -gain_at_f180",
+              f"meas ac dc_gain find gain_db at={low_hz:g}"]
+    for figure, vector in (("pm_deg", "margin"), ("ugf_hz", "ugf"), ("gm_db", "gain_margin"),
+                           ("dc_gain_db", "dc_gain")):
+        lines.append(f'echo "{name.format(figure)} = $&{vector}"')
+    return lines
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

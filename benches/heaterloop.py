@@ -17,47 +17,14 @@ MIRROR_GATES = "gate_mirror"
 EDGE = 2e-6
 STEP = 20e-6
 
-# Tian's formula from the voltage-injection run (vv, iv) and the current-injection run (vi2, ii2);
-# the other break's sources stay at zero
-ANALYSIS = """
-alter v.{other}vi acmag=0
-alter i.{other}ii acmag=0
-alter v.{here}vi acmag=1
-alter i.{here}ii acmag=0
-ac dec 20 100 1g
-let vv = v({node})
-let iv = i(v.{here}vi)
-set voltage_run = $curplot
-alter v.{here}vi acmag=0
-alter i.{here}ii acmag=1
-ac dec 20 100 1g
-let vi2 = v({node})
-let ii2 = i(v.{here}vi)
-let vv = {$voltage_run}.vv
-let iv = {$voltage_run}.iv
-let loopgain = -1/(1-1/(2*(iv*vi2-vv*ii2)+vv+ii2))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac ugf when gain_db=0
-meas ac phase_at_ugf find phase_deg at=ugf
-let margin = 180 + phase_at_ugf
-meas ac f180 when phase_deg=-180
-meas ac gain_at_f180 find gain_db at=f180
-let gain_margin = -gain_at_f180
-meas ac dc_gain find gain_db at=100
-echo "heaterloop_{tag}pm_deg = $&margin"
-echo "heaterloop_{tag}ugf_hz = $&ugf"
-echo "heaterloop_{tag}gm_db = $&gain_margin"
-echo "heaterloop_{tag}dc_gain_db = $&dc_gain"
-"""
-
 HEATER = "xip.xbgr.xheater."
 MAIN = "xip.xbgr."
 
 
 def analysis(here, other, node, tag):
-    return (ANALYSIS.replace("{here}", here).replace("{other}", other)
-            .replace("{node}", node).replace("{tag}", tag))
+    """Tian's loop gain at one break, with the other break's sources at zero."""
+    return "\n".join([f"alter v.{other}vi acmag=0", f"alter i.{other}ii acmag=0",
+                      *bench.tian_lines(here, node, "dec 20 100 1g", 100, f"heaterloop_{tag}{{}}")])
 
 
 # HEAT through its buffer from a 1 kOhm source with 2 ns edges; the static pull-down is lifted

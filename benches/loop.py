@@ -14,38 +14,6 @@ START = 7
 BREAKS = {"output": ("loop_break.inc", "xip.xbgr.ao"), "base": ("loop_break_base.inc", "xip.xbgr.vbx"),
           "gate": ("loop_break_gate.inc", "xip.xbgr.d1")}
 
-# Tian's formula from the voltage-injection run (vv, iv) and the current-injection run (vi2, ii2)
-ANALYSIS = """
-alter v.xip.xbgr.vi acmag=1
-alter i.xip.xbgr.ii acmag=0
-ac dec 20 10 100meg
-let vv = v({node})
-let iv = i(v.xip.xbgr.vi)
-set voltage_run = $curplot
-alter v.xip.xbgr.vi acmag=0
-alter i.xip.xbgr.ii acmag=1
-ac dec 20 10 100meg
-let vi2 = v({node})
-let ii2 = i(v.xip.xbgr.vi)
-let vv = {$voltage_run}.vv
-let iv = {$voltage_run}.iv
-let loopgain = -1/(1-1/(2*(iv*vi2-vv*ii2)+vv+ii2))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-wrdata loop_gain{code}.txt gain_db phase_deg
-meas ac ugf when gain_db=0
-meas ac phase_at_ugf find phase_deg at=ugf
-let margin = 180 + phase_at_ugf
-meas ac f180 when phase_deg=-180
-meas ac gain_at_f180 find gain_db at=f180
-let gain_margin = -gain_at_f180
-meas ac dc_gain find gain_db at=10
-echo "loop_pm_deg{code} = $&margin"
-echo "loop_ugf_hz{code} = $&ugf"
-echo "loop_gm_db{code} = $&gain_margin"
-echo "loop_dc_gain_db{code} = $&dc_gain"
-"""
-
 
 def main():
     header, netlist, folder = bench.signoff_files()
@@ -62,7 +30,8 @@ def main():
         lines += bench.walk(position, code)
         position = code
         lines += [*bench.equilibrium_lines("loop_", code),
-                  ANALYSIS.replace("{code}", str(code)).replace("{node}", node)]
+                  *bench.tian_lines("xip.xbgr.", node, "dec 20 10 100meg", 10, f"loop_{{}}{code}",
+                                    record=f"loop_gain{code}.txt")]
     lines += [".endc", ".end", ""]
     values = bench.readings(bench.run("\n".join(lines), folder, "loop"), "loop_")
     bench.balanced(values)
