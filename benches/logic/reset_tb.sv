@@ -11,32 +11,9 @@ module reset_tb;
     localparam int  PairsPerCode = 1;
     localparam int  WarmupPairs  = 1;
 
-    logic        tclk;
-    logic        rstn;
-    logic        test;
-    logic        lockin;
-    logic [3:0]  trim;
-    logic [15:1] tap;
-    logic        heat;
-    logic        sten;
-    logic        steer;
+    `include "tester.svh"
 
-    int failures = 0;
     int unknown_outputs = 0;
-
-    trimseq #(
-        .PeriodCycles(PeriodCycles), .PairsPerCode(PairsPerCode), .WarmupPairs(WarmupPairs)
-    ) dut (
-        .TCLK(tclk), .RSTN(rstn), .TEST(test), .LOCKIN(lockin), .TRIM(trim),
-        .TAP(tap), .HEAT(heat), .STEN(sten), .STEER(steer)
-    );
-
-    function automatic logic [15:1] one_hot(input int code);
-        logic [15:1] taps;
-        for (int k = 1; k <= 15; k++)
-            taps[k] = (code == k);
-        return taps;
-    endfunction
 
     function automatic int unknown_bits(input logic [17:0] outputs);
         int count = 0;

@@ -14,38 +14,23 @@ module sequence_tb;
     localparam time Settle       = 1us;
     localparam logic [3:0] TrimCode = 4'd10;
 
-    logic        tclk;
-    logic        rstn;
-    logic        test;
-    logic        lockin;
-    logic [3:0]  trim;
-    logic [15:1] tap;
-    logic        heat;
-    logic        sten;
-    logic        steer;
+    // the sequencer's own lock-in timing, which the stepped sequence leaves unused
+    localparam int PeriodCycles = 1000;
+    localparam int PairsPerCode = 250;
+    localparam int WarmupPairs  = 2000;
+
+    `include "tester.svh"
+
     real         vref;
     logic        vref_known;
 
-    int failures = 0;
     int code;
     logic heated;
     time dwell;
     int readings_file;
     string readings_path;
 
-    trimseq dut (
-        .TCLK(tclk), .RSTN(rstn), .TEST(test), .LOCKIN(lockin), .TRIM(trim),
-        .TAP(tap), .HEAT(heat), .STEN(sten), .STEER(steer)
-    );
-
     vref_model model (.tap(tap), .heat(heat), .vref(vref), .known(vref_known));
-
-    function automatic logic [15:1] one_hot(input int code);
-        logic [15:1] taps;
-        for (int k = 1; k <= 15; k++)
-            taps[k] = (code == k);
-        return taps;
-    endfunction
 
     task automatic expect_outputs(input string where, input int code, input logic heated);
         if (tap !== one_hot(code) || heat !== heated || sten !== 1'b0 || steer !== 1'b0) begin
