@@ -26,6 +26,8 @@ $(BUILD)/rtl/trimseq.vvp: $(RTL_SOURCES)
 # the drawn core and its device positions for the heating map
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py
+	$(KLAYOUT_PYTHON) layout/load.py
+	$(KLAYOUT_PYTHON) layout/bias.py
 
 # trimseq through the stock OpenROAD flow, with its routed slack at the slow and fast corners
 flow: setup

@@ -4,18 +4,10 @@ Writes build/gds/core.gds and build/layout/core_positions.json (device centres i
 pair's centre, for the heating map)."""
 
 import json
-import os
-import sys
-from pathlib import Path
 
 import klayout.db as db
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-KLAYOUT_PYTHON = PDK / "libs.tech/klayout/python"
-sys.path[:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
-
-ROOT = Path(__file__).resolve().parent.parent
+from canvas import METALS, PDK, ROOT, VIAS, Canvas
 GDS = ROOT / "build/gds/core.gds"
 POSITIONS = ROOT / "build/layout/core_positions.json"
 
@@ -40,38 +32,9 @@ COLUMNS = 30
 NEAR, FAR = 1.0, 2.0  # track distance beyond a resistor's ends (R2 near, R1 far)
 FEED_E2, FEED_E = -VSSH_RING - 2.0, -VSSH_RING - 4.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
-LAYERS = {name: layout.layer(number, 0) for name, number in
-          dict(activ=1, poly=5, cont=6, m1=8, m2=10, psd=14, via1=19, via2=29, m3=30, via3=49, m4=50, via4=66, m5=67,
-               tv1=125, tm1=126, tv2=133, tm2=134).items()}
-LABEL_LAYERS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25),
-                "tm2": (134, 25)}
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(LAYERS[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def wire(layer, points, width=0.4):
-    """Straight pieces between the points, each a box of the given width."""
-    half = width / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-VIAS = [("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3", "via3", "m4"), ("m4", "via4", "m5"), ("m5", "tv1", "tm1"),
-        ("tm1", "tv2", "tm2")]
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
-
-
-def stack(x, y, lower, upper):
-    """Vias from one metal up to another, each landed on a 0.4 um pad."""
-    for below, cut, above in VIAS[METALS.index(lower):METALS.index(upper)]:
-        box(below, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        box(above, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+canvas = Canvas("core")
+layout, top = canvas.layout, canvas.top
+box, wire, stack, label, place, pcell = canvas.box, canvas.wire, canvas.stack, canvas.label, canvas.place, canvas.pcell
 
 
 # cut size, cuts a side and pitch, and pad half widths, for the heaters' current
@@ -90,20 +53,6 @@ def array(x, y, lower, upper):
             for j in range(count):
                 cx, cy = x + (i - (count - 1) / 2) * pitch, y + (j - (count - 1) / 2) * pitch
                 box(cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-
-
-def label(layer, text, x, y):
-    number, purpose = LABEL_LAYERS[layer]
-    top.shapes(layout.layer(number, purpose)).insert(db.DText(text, x, y))
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    return layout.cell(layout.convert_cell_to_static(cell.cell_index()))
 
 
 def kit_npn():
