@@ -1,7 +1,20 @@
-Core layout
-===========
+Layout
+======
 
-The core is drawn by ``layout/core.py``, a short klayout.db script run by ``make layout``. It
+Three blocks are drawn: the core, the collector load and the bias. Each is a short klayout.db
+script in ``layout/`` run by ``make layout``, which writes ``build/gds/<block>.gds``. The scripts
+share only the drawing primitives of ``layout/canvas.py`` (the kit's layer numbers, boxes, wires,
+via stacks, labels and PCells), and every wire is a straight, hand-placed piece. Each block has
+its own sign-off configuration (``signoff/core.toml``, ``signoff/load.toml`` and
+``signoff/bias.toml``) with the kit's DRC, Magic and netgen LVS, the extraction and one row on the
+block alone. The figures are made by ``doc/layout_png.py`` from the GDS (run ``make layout``
+first). The amplifier, the start-up circuit, the heater driver and the steered driver are not
+drawn yet, and the main configuration simulates only the core's extraction.
+
+Core
+----
+
+The core is drawn by ``layout/core.py``. It
 writes ``build/gds/core.gds`` and ``build/layout/core_positions.json``, the centre of every
 device in um from the pair's centre, which the heating map in ``syltrimref.heating`` reads. The
 npn13G2 units are the kit's drawn cell from ``sg13g2_pr.gds``, and the rppd units and tap
@@ -9,10 +22,8 @@ switches come from the kit's PCells. Every wire is a straight, hand-placed piece
 
 .. image:: core_layout.png
 
-The figure is made by ``doc/core_layout.py`` from the GDS (run ``make layout`` first).
-
 Floorplan
----------
+~~~~~~~~~
 
 The 36 pair units sit in a 6 by 6 array at a 9 um pitch, inside a ring of 28 dummy units whose
 terminals are all tied to VSS. A p+ guard ring, 36.5 um from the centre, ties the substrate. Q1's
@@ -55,7 +66,7 @@ its heat raised the pair by 7.7 K at fast_hot, and the procedure refused the hea
 readings there (see the design notes).
 
 Placement of Q1 and the heaters
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Four units on a 6 by 6 grid cannot give Q1 the same second moment as Q2, because the sums of
 squares on the grid never reach the array's mean. The pinwheel gives the same centroid as Q2,
@@ -91,7 +102,7 @@ The HEAT heaters' earlier places, 16.55 um at 46 um, give the pinwheel 200 mK (1
 codes.
 
 Heating map
------------
+~~~~~~~~~~~
 
 The static map of the HEAT mode (``heating.core_map``) uses 1.5 mW in the HEAT heaters and
 1.7 mW in the driver (3.6 V, fast corner), with the scale set so that the heaters alone give the
@@ -151,7 +162,7 @@ the imbalance is 0.002 %.
 ``tests/test_layout.py`` draws the core and checks these limits.
 
 Sign-off
---------
+~~~~~~~~
 
 ``signoff run signoff/core.toml`` runs the kit's DRC, Magic and netgen LVS, the extraction and the
 project's two rows on the core alone, at the three corners of the specification. The rows come
@@ -186,3 +197,72 @@ I(C1)/I(C2) with every tap off and with tap 15 on.
 The planted fault ``tests/faults/q1_unit_on_c2.patch`` moves one of Q1's places off the grid,
 so that unit is drawn as a Q2 unit. LVS reports three Q1 emitters against four and 33 Q2
 emitters against 32.
+
+Load
+----
+
+``layout/load.py`` draws the collector loads and their cascodes (``ip/load.spice``). RL1 and RL2
+are ten rppd units each (1 by 96 um), placed in one row at a 2.4 um pitch in the order ABBA five
+times, so both chains have their centroid at the middle of the row. Two shorted dummies end the
+row on each side, each covered by Metal1 from end to end and tied to the p+ guard ring, which is
+VSS. Neighbouring units of a chain are joined by a Metal1 bar between their end pads, and the
+others by a Metal1 track 1.2 um further out. The tracks of one chain always span the bars of the
+other, so the chains never cross. VDD enters at the first unit of each chain, and D1 and D2 leave
+the last ones on Metal2.
+
+The cascodes MC2 and MC1 sit above the row with the gate diode MG between them, mirrored about
+it, under one thick-oxide box. A Metal1 bar joins the three gates to MG's drain.
+
+.. image:: load_layout.png
+
+Bias
+----
+
+``layout/bias.py`` draws the bias block (``ip/bias.spice``) in two rows of rppd units at a 2 um
+pitch. The upper row is the divider to VB: Ra's three units sit at places 3, 11 and 19 of its 23
+places, so Ra and Rb both have their centroid on the middle place. Ra's links run on the far
+tracks and Rb's on the near ones, on Metal2, as in the core. The lower row is the 25-unit
+reference string from VREF into the NB diode, its units joined pad to pad on Metal1. Each row
+ends in a shorted dummy on both sides, tied to the guard ring. Under the rows, XMPC and XMPG
+share one n-well side by side, and XMNC and XMNR sit side by side with their gates joined in
+poly.
+
+.. image:: bias_layout.png
+
+Sign-off of the load and the bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/load.toml`` and ``signoff run signoff/bias.toml`` on commit 0b69100, both
+SIGNOFF PASS. The load's bench (``benches/blocks/load_balance.sp``) holds VREF at 1.2 V and both
+collectors at 1.19 V and feeds 0.87 uA into VCG in place of the bias block's copy of its
+reference. With the collectors held and the cascodes saturated, the cascodes set the currents, so
+the ratio shows the cascodes' and the wiring's balance. The bias block's bench
+(``benches/blocks/bias_divider.sp``) holds VREF at 1.2 V and VCG at 2.0 V. The extractions hold
+capacitance only, so both rows read exactly the schematic's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - load
+     - bias
+   * - size
+     - 61.4 x 115.8 um (7,109 um2)
+     - 60.4 x 215.0 um (12,985 um2)
+   * - DRC errors
+     - 0
+     - 0
+   * - LVS
+     - 23 devices and 8 ports match
+     - 52 devices and 6 ports match
+   * - wiring capacitance
+     - 436 fF
+     - 881 fF, 809 fF of it on VSS
+   * - row
+     - I(D1)/I(D2) = 1.000 at the three corners (0.98 to 1.02)
+     - VB/VREF = 0.86957 at the three corners (0.86783 to 0.87130)
+
+Both extractions drop the shorted dummies in LVS, as the core's does. The planted fault
+``tests/faults/load_gate_bar_short.patch`` stops the cascode gate bar at MG, so MC1's gate
+floats, and LVS catches it: the layout has 10 nets against 8, and port VCG lacks three gates.
+Density and antenna rules are not run on either block.
