@@ -49,8 +49,10 @@ The CI run of de21f4a was `bash .ci/run` in a clean clone on 2026-12-24, with an
 empty HOME (`signoff run signoff/syltrimref.toml`, whose table is
 `build/signoff/syltrimref/spec/table.md`). The core (pair, R1, R2, trim array, heaters) is
 simulated from the Magic extraction of its drawn layout, which passes DRC, LVS and its own rows
-(`signoff run signoff/core.toml`, SIGNOFF PASS). The other analog blocks are not drawn and are
-simulated from their transistor netlists with estimated wire loads. The model's figures come from
+(`signoff run signoff/core.toml`, SIGNOFF PASS). The load and the bias are drawn too and pass
+DRC, LVS and their own rows (`signoff/load.toml`, `signoff/bias.toml`), but the main configuration
+does not simulate their extractions yet. The other analog blocks are not drawn, and every block but
+the core is simulated from its transistor netlist with estimated wire loads. The model's figures come from
 the Verilog-A model fitted at the same corner. The main configuration ends SIGNOFF OPEN, with the
 three unmet rows and the open items in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
 
@@ -127,7 +129,7 @@ Both first make a virtual environment in `build/venv` with the distribution's `p
 install the Python packages of `requirements.txt` into it, because a Debian Python refuses pip
 installs outside one. Every later Python step and command bench runs from it, since the Makefile
 puts `build/venv/bin` first on PATH. They also build the sequencer for d_cosim and draw the core
-(`make layout`, which writes `build/gds/core.gds`). CI runs `.ci/run`, which installs `make` and
+(`make layout`, which writes `build/gds/core.gds`, `load.gds` and `bias.gds`). CI runs `.ci/run`, which installs `make` and
 `python3-venv` and then calls `make test`. The bench `loop` can also be run
 with its break moved, outside CI, by `make loop-crosscheck`. The sequencer's testbenches in Icarus
 (the bench `logic`, described in `doc/logic.rst`) run alone with `make logic`.
@@ -159,7 +161,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `benches/` | the ngspice deck and the Python command benches that signoff runs, and one block bench (`benches/blocks/`) |
 | `python/syltrimref/` | the trim procedures (heating difference and level trim), the measurements, the heating map and conduction estimate, and the noise figures |
 | `tests/` | pytest cases; inputs written here go in `tests/cases/` |
-| `layout/` | the klayout.db script that draws the core |
-| `signoff/` | the configurations (`syltrimref.toml` for the whole IP, `core.toml` for the drawn core), the locked limits and the pending list |
+| `layout/` | the klayout.db scripts that draw the core, the load and the bias, and their shared drawing primitives |
+| `signoff/` | the configurations (`syltrimref.toml` for the whole IP, `core.toml`, `load.toml` and `bias.toml` for the drawn blocks), the locked limits and the pending list |
 | `flow/` | the sequencer's settings for the stock OpenROAD flow and its timing script |
-| `doc/` | datasheet, design review, design notes, the core's layout, the model, the logic and the flow, and the datasheet's plots |
+| `doc/` | datasheet, design review, design notes, the drawn blocks' layout, the model, the logic and the flow, and the datasheet's plots |
