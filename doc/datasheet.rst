@@ -469,6 +469,12 @@ the step. The noise row is unmet at tt and slow_cold with the present error ampl
 mirror's flicker noise sets it (see the noise section). Three times the rms must stay within 0.1
 code.
 
+Over the 30 mismatch seeds at tt, the lock-in procedure on the thermal part of d(k) alone picks
+the best code of the tempco bench's sweep in 24 parts and is one code off in 6 (``signoff sim
+signoff/syltrimref.toml tempco --corner tt --samples 30`` on commit 5e399b1, the project's row
+``lockin_code_error_mismatch``). The electrical part is left out there, because it reads at most
+0.13 uV against 14.5 uV a code at the corners.
+
 The two modes claim different things. The specification's mode is judged by the specification's
 rows under its lumped model of 10 K/mW, settled, which gives 365 uV a code, and every figure
 above the conduction section holds under that model. The steered mode is built for conduction,

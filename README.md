@@ -34,12 +34,13 @@ readings gives the code.
 ## Results
 
 Rows marked (da80e93) come from `bash .ci/run` in a clean clone of commit da80e93 on 2026-12-24,
-with an empty HOME and the distribution's own python3 first on PATH. That run took 47 min 57 s and
-ended SIGNOFF FAIL on one row, because 2 of the 30 mismatch seeds of tempco stopped on the first
-step of their heater-on settle run. The settle run now starts near the live state when that
-happens (`benches/bench.py`). A tt run of tempco's first 14 seeds on commit 7180224, sample 13
-included, then met the mismatch row with 13.3 ppm/C at worst; the other failing sample was not
-rerun (design notes). Every other row of that run was met or is listed in `signoff/pending`. The other rows
+with an empty HOME and the distribution's own python3 first on PATH. That run took 47 min 57 s.
+It and the same run of 0264d9b ended SIGNOFF FAIL on one row only, because some of tempco's 30
+mismatch seeds stopped on the first step of a settle run with a timestep too small at a HEAT
+heater (two in the first run, sample 13 among them, and sample 26 in the second). The settle run now tries its starts in turn, the
+last near the live state with a ten times shorter first step (`benches/bench.py`), and a tt run of
+all 30 seeds on 5e399b1 met the mismatch row with 13.3 ppm/C at worst, samples 13 and 26 through
+those starts (design notes). The circuits have not changed since da80e93. Every other row of those runs was met or is listed in `signoff/pending`. The other rows
 come from the CI run of de21f4a. The da80e93 run met the same rows, and its tempco, PSRR, phase
 margin and start-up worst cases read within 0.3 of a unit of the de21f4a figures, but not every
 cell of the table was compared. "Three unmet rows" below is the de21f4a run's count, and the
@@ -97,6 +98,7 @@ three unmet rows and the open items in `signoff/pending`. The datasheet is `doc/
 | steered mode: near heaters' power, worst VCE, I(VDD) step (da80e93) | steer | 32.6 mW, 0.947 V, -0.006 % | 31.4 mW, 0.994 V, -0.015 % | 33.3 mW, 0.888 V, 0.003 % | 1.3 V, 1 % (project rows) |
 | steered mode: pair's lock-in rise (da80e93) | steer | 0.646 K | 0.624 K | 0.661 K | 0.5 K (project row) |
 | lock-in code and its error, fitted zero (da80e93) | lockin | 7, 0, 7.08 | 8, 0, 8.11 | 6, 0, 6.45 | 1 code (project row) |
+| lock-in code from the thermal part alone over 30 seeds at tt: codes off by 0 / 1 (`signoff sim ... tempco --samples 30` on 5e399b1) | tempco | 24 / 6 | | | 1 code (project row) |
 | lock-in electrical term, worst of codes 0, 7 and 15 (da80e93) | lockin | 0.130 uV | 0.035 uV | 0.051 uV | 1.4 uV (project row) |
 | lock-in noise of the fitted zero, estimate from .noise (da80e93) | lockin | 0.038 code | 0.056 code | 0.031 code | 0.0333 code (project row, unmet) |
 
