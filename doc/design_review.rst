@@ -276,7 +276,8 @@ the bias and the kit's noise parameters by hand calculation.
        stack checked at fast_hot and at ff, 2.7 V, 85 C.
      - The note and the amplifier's comment now say 0.31 V. At fast_hot the present amplifier
        keeps 0.374 V across M4 and 0.310 V across M4C under 0.684 V of VSG(M6) (the psrr bench's
-       settle run in the clean-clone CI run of ffff191); ff, 2.7 V, 85 C was not read for it. The
+       settle run in the clean-clone CI run of ffff191), and 0.368 and 0.318 V under 0.685 V at
+       ff, 2.7 V, 85 C (the same settle deck by hand with VDD at 2.7 V and VDDD at 1.08 V). The
        redesign left M4C 0.199 and 0.222 V at those two corners, and its DC solution at ff and
        2.7 V was not well posed (design notes). ``make crossings`` was not run on it.
    * - The d(k) noise used too short a spacing between the two readings of one code.
