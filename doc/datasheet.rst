@@ -94,8 +94,9 @@ The design assumes the following of the chip around it.
 Characteristics
 ---------------
 
-Every figure below comes from ``signoff run signoff/syltrimref.toml`` in the CI run of commit
-de21f4a (``bash .ci/run`` in a clean clone with an empty HOME). The core (pair, R1, R2, trim
+The table comes from ``signoff run signoff/syltrimref.toml`` in the CI run of commit ffff191
+(``bash .ci/run`` in a clean clone with an empty HOME), and the later sections name their own
+runs. The core (pair, R1, R2, trim
 array and heaters) is simulated from its Magic extraction of the layout drawn by
 ``layout/core.py``. The load, amplifier, bias, start-up, heater driver and buffers are not drawn
 and are simulated from their transistor netlists with estimated wire loads. Model figures come
@@ -123,7 +124,7 @@ from the Verilog-A model fitted to those simulations at the same corner. The thr
      - 8.5 ppm/C
      - 35 ppm/C
    * - box tempco, worst of 30 mismatch seeds at tt
-     - 15.9 ppm/C
+     - 13.3 ppm/C
      -
      -
      - 60 ppm/C
@@ -148,14 +149,14 @@ from the Verilog-A model fitted to those simulations at the same corner. The thr
      - 75.7 dB
      - 50 dB
    * - phase margin of the loop
-     - 79.3 deg
-     - 82.4 deg
-     - 74.8 deg
+     - 79.2 deg
+     - 82.3 deg
+     - 74.6 deg
      - 55 deg
    * - gain margin of the loop
-     - 21.6 dB
-     - 21.2 dB
-     - 22.0 dB
+     - 21.8 dB
+     - 21.3 dB
+     - 22.2 dB
      - 10 dB
    * - start-up error 50 us after a 10 us supply ramp
      - 0.0008 %
@@ -163,14 +164,14 @@ from the Verilog-A model fitted to those simulations at the same corner. The thr
      - 0.0008 %
      - 1 %
    * - supply current, heater off, sampling load running
-     - 17.5 uA
+     - 18.5 uA
      -
      -
      - 40 uA
    * - heater power in test mode
      - 1.49 mW
-     - 1.37 mW
-     - 1.64 mW
+     - 1.38 mW
+     - 1.65 mW
      - 1.5 mW within 15 % (goal)
    * - largest npn13G2 VCE
      - 0.844 V
@@ -184,25 +185,28 @@ from the Verilog-A model fitted to those simulations at the same corner. The thr
      - 100 uV
    * - VREF shift with the heater on and no heating, largest over the codes
      - 9.8 uV
-     - 31.8 uV
-     - 11.9 uV
-     - 30 uV (unmet at slow_cold, see below)
+     - 8.3 uV
+     - 12.7 uV
+     - 30 uV
    * - the same, median over the codes
      - 9.0 uV
-     - 7.4 uV
-     - 11.0 uV
+     - 7.5 uV
+     - 11.7 uV
      -
    * - model against transistors, every code, -20 to 85 C
      - 0.070 mV
      - 0.057 mV
-     - 0.132 mV
+     - 0.136 mV
      - 0.3 mV
 
-The heater coupling at slow_cold is the one figure not met. Turning the heater on without heating
-raises VREF by 7 to 11 uV at most codes, which is the heater amplifier's tail current through the
-ground. The largest reading over the codes also takes in steps of about 30 uV in ngspice's DC
-solution: code 7, solved a second time from the other heater state's starting point, lands 0.0,
-70.8 and 30.2 uV away from the first solution at tt, slow_cold and fast_hot. The transient of the
+Turning the heater on without heating raises VREF by 7 to 12 uV at most codes, which is the heater
+amplifier's tail current through the ground. The largest reading over the codes can also take in
+steps of about 30 uV in ngspice's DC solution: code 7, solved a second time from the other heater
+state's starting point, lands 27.2, 30.7 and 30.9 uV away from the first solution at tt, slow_cold
+and fast_hot. That once put the largest reading at slow_cold over the row's 30 uV (31.8 uV in the
+CI run of de21f4a). In the CI runs of da80e93 and ffff191, after the steered driver went in and the
+core was redrawn, every code lands within the row at the three corners; which change moved it was
+not looked into. The transient of the
 heater loop bench, which turns HEAT on within one run, reads VREF 9, 8 and 11 uV higher once the
 heater has settled (``heaterloop.vref_shift_uv``). The design notes give the runs.
 

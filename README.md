@@ -33,83 +33,82 @@ readings gives the code.
 
 ## Results
 
-Rows marked (da80e93) come from `bash .ci/run` in a clean clone of commit da80e93 on 2026-12-24,
-with an empty HOME and the distribution's own python3 first on PATH. That run took 47 min 57 s.
-It and the same run of 0264d9b ended SIGNOFF FAIL on one row only, because some of tempco's 30
-mismatch seeds stopped on the first step of a settle run with a timestep too small at a HEAT
-heater (two in the first run, sample 13 among them, and sample 26 in the second). The settle run now tries its starts in turn, the
-last near the live state with a ten times shorter first step (`benches/bench.py`), and a tt run of
-all 30 seeds on 5e399b1 met the mismatch row with 13.3 ppm/C at worst, samples 13 and 26 through
-those starts (design notes). The circuits have not changed since da80e93. Every other row of those runs was met or is listed in `signoff/pending`. The other rows
-come from the CI run of de21f4a. The da80e93 run met the same rows, and its tempco, PSRR, phase
-margin and start-up worst cases read within 0.3 of a unit of the de21f4a figures, but not every
-cell of the table was compared. "Three unmet rows" below is the de21f4a run's count, and the
-da80e93 run adds the lock-in noise row.
+Every row comes from `bash .ci/run` in a clean clone of commit ffff191 on 2026-12-24, with an
+empty HOME and the distribution's own python3 first on PATH (`signoff run` on every configuration,
+the main one's table in `build/signoff/syltrimref/spec/table.md`), unless it names another run.
+That run took 54 min 40 s. The core (pair, R1, R2, trim array, heaters) is simulated from the Magic
+extraction of its drawn layout, which passes DRC, LVS and its own rows (`signoff/core.toml`,
+SIGNOFF PASS). The load and the bias are drawn too and pass DRC, LVS and their own rows
+(`signoff/load.toml`, `signoff/bias.toml`, both SIGNOFF PASS), but the main configuration does not
+simulate their extractions yet. The other analog blocks are not drawn, and every block but the
+core is simulated from its transistor netlist with estimated wire loads. The model's figures come
+from the Verilog-A model fitted at the same corner.
 
-The CI run of de21f4a was `bash .ci/run` in a clean clone on 2026-12-24, with an
-empty HOME (`signoff run signoff/syltrimref.toml`, whose table is
-`build/signoff/syltrimref/spec/table.md`). The core (pair, R1, R2, trim array, heaters) is
-simulated from the Magic extraction of its drawn layout, which passes DRC, LVS and its own rows
-(`signoff run signoff/core.toml`, SIGNOFF PASS). The load and the bias are drawn too and pass
-DRC, LVS and their own rows (`signoff/load.toml`, `signoff/bias.toml`), but the main configuration
-does not simulate their extractions yet. The other analog blocks are not drawn, and every block but
-the core is simulated from its transistor netlist with estimated wire loads. The model's figures come from
-the Verilog-A model fitted at the same corner. The main configuration ends SIGNOFF OPEN, with the
-three unmet rows and the open items in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
+The main configuration ended SIGNOFF FAIL in that run for one reason: the heater coupling row,
+listed as unmet since the CI run of 346f826, was met at all three corners, so its pending row had
+to go. It is removed now, and the CI run of da80e93 had read the same figures. Every other row was
+met, apart from the three unmet rows listed in `signoff/pending` (VREF noise, d(k) noise and the
+lock-in noise, all set by the present amplifier). The earlier CI runs of da80e93 and 0264d9b had
+failed on one or two of tempco's 30 mismatch seeds, whose settle run stopped on its first step at a
+HEAT heater (samples 13 and 26). The settle run now tries its starts in turn, the last near the
+live state with a ten times shorter first step (`benches/bench.py`), and both samples pass through
+those starts. The datasheet is `doc/datasheet.rst`.
 
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | tempco after the procedure's code | tempco | 6.16 ppm/C | 5.58 ppm/C | 8.51 ppm/C | 35 ppm/C |
-| tempco, 30 mismatch seeds at tt, worst | tempco | 15.9 ppm/C | | | 60 ppm/C |
+| tempco, 30 mismatch seeds at tt, worst | tempco | 13.3 ppm/C | | | 60 ppm/C |
 | code error in test mode | testmode | 0 | 0 | 0 | 1 code |
 | code error with the heating map's rises | tempco | 0 | 0 | 0 | 1 code (project row) |
 | tempco after the level trim's code | tempco | 6.16 ppm/C | 5.58 ppm/C | 8.51 ppm/C | 35 ppm/C (project row) |
-| code error of the level trim; 30 seeds at tt: codes off by 0 / 1, worst tempco | tempco | 0; 14 / 16, 27.7 ppm/C | 0 | 0 | |
-| code error of the heating procedure over 30 seeds at tt: codes off by 0 / 1 | tempco | 22 / 8 | | | |
-| VREF at the procedure's code over 30 seeds at tt, mean and sigma | tempco | 1.20147 V, 3.63 mV | | | |
+| code error of the level trim; 30 seeds at tt: codes off by 0 / 1, worst tempco | tempco | 0; 19 / 11, 28.1 ppm/C | 0 | 0 | |
+| code error of the heating procedure over 30 seeds at tt: codes off by 0 / 1 | tempco | 28 / 2 | | | |
+| VREF at the procedure's code over 30 seeds at tt, mean and sigma | tempco | 1.19947 V, 4.06 mV | | | |
 | VREF read in normal mode at the code found | testmode | 1.1981 V | 1.1978 V | 1.2011 V | 1.194 to 1.206 V at tt, 1.188 to 1.212 V |
-| heater power | testmode | 1.492 mW | 1.374 mW | 1.644 mW | 1.5 mW within 15 % (stretch) |
+| heater power | testmode | 1.494 mW | 1.375 mW | 1.646 mW | 1.5 mW within 15 % (stretch) |
 | largest npn13G2 VCE, pair and each heater | testmode | 0.844 V | 0.843 V | 0.851 V | 1.3 V |
-| transient reading against DC, worst of 25 C sequence and -20, 25, 85 C | testmode | 36.2 uV | 22.1 uV | 61.2 uV | 100 uV (project row) |
-| settling within a test-mode reading | testmode | 1.3 uV | 2.6 uV | 1.0 uV | 30 uV (project row) |
-| heater-on coupling without heating, largest over the codes | tempco | 9.8 uV | 31.8 uV | 11.9 uV | 30 uV (project row, unmet) |
-| the same, median over the codes; code 7 from two starts | tempco | 9.0 uV; 0.0 uV | 7.4 uV; 70.8 uV | 11.0 uV; 30.2 uV | |
+| transient reading against DC, worst of 25 C sequence and -20, 25, 85 C | testmode | 36.4 uV | 22.0 uV | 60.8 uV | 100 uV (project row) |
+| settling within a test-mode reading | testmode | 1.7 uV | 2.8 uV | 2.1 uV | 30 uV (project row) |
+| heater-on coupling without heating, largest over the codes | tempco | 9.8 uV | 8.3 uV | 12.7 uV | 30 uV (project row) |
+| the same, median over the codes; code 7 from two starts | tempco | 9.0 uV; 27.2 uV | 7.5 uV; 30.7 uV | 11.7 uV; 30.9 uV | |
 | the same in a transient, VREF after HEAT settles | heaterloop | 9 uV | 8 uV | 11 uV | |
 | power that HEAT adds to the supply | tempco | 2.76 mW | 2.27 mW | 3.67 mW | |
-| conduction estimate: pair's local rise; d(k) step there against 10 K/mW | tempco | 39.1 mK; 0.96 against 365 uV | 35.0 mK; 0.85 against 335 uV | 45.3 mK; 1.11 against 402 uV | |
+| conduction estimate: pair's local rise; d(k) step there against 10 K/mW | tempco | 35.9 mK; 0.88 against 365 uV | 32.1 mK; 0.78 against 335 uV | 41.9 mK; 1.02 against 403 uV | |
 | conduction estimate: die rise at 5 ms; package rise at 50 to 100 K/W | tempco | 7.1 mK; 0.14 to 0.28 K | 5.8 mK; 0.11 to 0.23 K | 9.4 mK; 0.18 to 0.37 K | |
 | VREF noise 0.1 to 10 Hz at the procedure's code, estimate from .noise | noise | 48.0 uV | 43.1 uV | 54.8 uV | 9 uV (project row, unmet) |
 | noise of d(k), 20 ms readings 325 ms apart, estimate from .noise | noise | 61.2 uV | 55.0 uV | 69.9 uV | 11 uV (project row, unmet) |
 | VREF noise density at 10 Hz and 1 kHz, estimate from .noise | noise | 6.04 uV/rtHz, 555 nV/rtHz | 5.43 uV/rtHz, 511 nV/rtHz | 6.88 uV/rtHz, 616 nV/rtHz | |
 | PSRR at 1 kHz, worst of codes 0 and 15 | psrr | 71.5 dB | 68.8 dB | 75.7 dB | 50 dB |
-| phase margin, worst of codes 0 and 15 | loop | 79.3 deg | 82.4 deg | 74.8 deg | 55 deg |
-| gain margin, worst of codes 0 and 15 | loop | 21.6 dB | 21.2 dB | 22.0 dB | 10 dB (project row) |
+| phase margin, worst of codes 0 and 15 | loop | 79.2 deg | 82.3 deg | 74.6 deg | 55 deg |
+| gain margin, worst of codes 0 and 15 | loop | 21.8 dB | 21.3 dB | 22.2 dB | 10 dB (project row) |
 | heater driver's phase margin | heaterloop | 75.3 deg | 74.6 deg | 76.7 deg | 55 deg (project row) |
 | heater power settled to 1 % after HEAT | heaterloop | 0.48 us | 0.66 us | 0.36 us | 5 us (project row) |
 | start-up error 50 us after the supply ramp | startup | 0.0008 % | 0.0017 % | 0.0008 % | 1 % |
-| worst of the other start-up cases (late VDDD, hot plug, supply steps, brown-out, start from 2.0 V) | startup | 0.024 % | 0.0043 % | 0.0071 % | 1 % (project rows) |
+| worst of the other start-up cases (late VDDD, hot plug, supply steps, brown-out, start from 2.0 V) | startup | 0.024 % | 0.0052 % | 0.0071 % | 1 % (project rows) |
 | start-up injector current in the live state | startup | 2e-29 uA | 1e-35 uA | 1e-23 uA | 0.1 uA (project row) |
-| supply current, heater off, sampling load running (da80e93) | supply | 18.5 uA | | | 40 uA at tt |
-| model against transistors, every code, -20 to 85 C | model | 0.070 mV | 0.057 mV | 0.132 mV | 0.3 mV |
+| supply current, heater off, sampling load running | supply | 18.5 uA | | | 40 uA at tt |
+| model against transistors, every code, -20 to 85 C | model | 0.070 mV | 0.057 mV | 0.136 mV | 0.3 mV |
 | model's VREF at its procedure's code | model | 1.19815 V | 1.19783 V | 1.20109 V | 1.188 to 1.212 V (project row) |
 | sequencer testbench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
-| routing violations, setup slack (slow), hold slack (fast), 5 % derate (da80e93) | flow | 0, 26.8 ns, 0.087 ns | | | 0, 0 ns, 0 ns |
-| steered mode: pair's lock-in rise per mW at 1 kHz, imbalance, its spread (da80e93) | steer | 0.0199 K/mW, 0.0003 %, 0.035 % | | | 0.05 %, 0.1 % (project rows) |
-| steered mode: near heaters' power, worst VCE, I(VDD) step (da80e93) | steer | 32.6 mW, 0.947 V, -0.006 % | 31.4 mW, 0.994 V, -0.015 % | 33.3 mW, 0.888 V, 0.003 % | 1.3 V, 1 % (project rows) |
-| steered mode: pair's lock-in rise (da80e93) | steer | 0.646 K | 0.624 K | 0.661 K | 0.5 K (project row) |
-| lock-in code and its error, fitted zero (da80e93) | lockin | 7, 0, 7.08 | 8, 0, 8.11 | 6, 0, 6.45 | 1 code (project row) |
-| lock-in code from the thermal part alone over 30 seeds at tt: codes off by 0 / 1 (`signoff sim ... tempco --samples 30` on 5e399b1) | tempco | 24 / 6 | | | 1 code (project row) |
-| lock-in electrical term, worst of codes 0, 7 and 15 (da80e93) | lockin | 0.130 uV | 0.035 uV | 0.051 uV | 1.4 uV (project row) |
-| lock-in noise of the fitted zero, estimate from .noise (da80e93) | lockin | 0.038 code | 0.056 code | 0.031 code | 0.0333 code (project row, unmet) |
+| routing violations, setup slack (slow), hold slack (fast), 5 % derate | flow | 0, 26.8 ns, 0.087 ns | | | 0, 0 ns, 0 ns |
+| steered mode: pair's lock-in rise per mW at 1 kHz, imbalance, its spread | steer | 0.0199 K/mW, 0.0003 %, 0.035 % | | | 0.05 %, 0.1 % (project rows) |
+| steered mode: near heaters' power, worst VCE, I(VDD) step | steer | 32.6 mW, 0.947 V, -0.006 % | 31.4 mW, 0.994 V, -0.015 % | 33.3 mW, 0.888 V, 0.003 % | 1.3 V, 1 % (project rows) |
+| steered mode: pair's lock-in rise | steer | 0.646 K | 0.624 K | 0.661 K | 0.5 K (project row) |
+| lock-in code and its error, fitted zero | lockin | 7, 0, 7.08 | 8, 0, 8.11 | 6, 0, 6.45 | 1 code (project row) |
+| lock-in code from the thermal part alone over 30 seeds at tt: codes off by 0 / 1 | tempco | 24 / 6 | | | 1 code (project row) |
+| lock-in electrical term, worst of codes 0, 7 and 15 | lockin | 0.130 uV | 0.035 uV | 0.051 uV | 1.4 uV (project row) |
+| lock-in noise of the fitted zero, estimate from .noise | lockin | 0.038 code | 0.056 code | 0.031 code | 0.0333 code (project row, unmet) |
 
-In the run of de21f4a `.ci/run` took 33 min 25 s on 8 cores, with a check run of tempco and noise at tt of
-ours on the same machine for three minutes of it. The benches took, at tt, slow_cold and
-fast_hot: testmode 661, 664 and 673 s, tempco 134, 138 and 140 s, startup 724, 918 and 788 s,
-loop 85, 88 and 514 s, psrr 62, 89 and 653 s, noise 74, 90 and 256 s, heaterloop 68, 71 and 77 s,
-model 108, 111 and 202 s, supply 176 s, flow 175 s and logic 1 s, side by side with the 30
-mismatch samples of tempco, and the three faults took 310 s after them. Every figure that the CI
-run of 346f826 also made came out the same. The tables of the datasheet's level trim and trim on silicon are written from that run's
-folders by `python3 doc/trim_tables.py LABEL build/signoff/syltrimref`, and the level trim's
+In the run of ffff191 `.ci/run` took 54 min 40 s on 8 cores, against the 30-minute aim, with
+two single-thread scratch runs of ours on the same machine for some minutes of it. The benches took
+(from their run folders' times), at tt, slow_cold and fast_hot: testmode 799, 772 and 802 s, tempco
+266, 285 and 309 s, startup 775, 801 and 813 s, lockin 719, 748 and 694 s, loop 104, 98 and 532 s,
+psrr 93, 101 and 740 s, noise 67, 67 and 328 s, heaterloop 53, 54 and 431 s, model 148, 119 and
+230 s, steer 47, 90 and 63 s, supply 196 s, flow 104 s and logic 1 s, side by side with the 30
+mismatch samples of tempco, and the three faults took 286 s after them. The drawn blocks' own
+configurations took under a minute each. In the run of de21f4a, before the steered mode and the
+lock-in bench, CI took 33 min 25 s. The tables of the datasheet's level trim and trim on silicon
+are written from that de21f4a run's folders by `python3 doc/trim_tables.py LABEL build/signoff/syltrimref`, and the level trim's
 target by `make level-target` from a tt run of tempco (`python/syltrimref/level_target.json` names
 its run).
 
