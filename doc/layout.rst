@@ -6,8 +6,8 @@ script in ``layout/`` run by ``make layout``, which writes ``build/gds/<block>.g
 share only the drawing primitives of ``layout/canvas.py`` (the kit's layer numbers, boxes, wires,
 via stacks, labels and PCells), and every wire is a straight, hand-placed piece. Each block has
 its own sign-off configuration (``signoff/core.toml``, ``signoff/load.toml`` and
-``signoff/bias.toml``) with the kit's DRC, Magic and netgen LVS, the extraction and one row on the
-block alone. The figures are made by ``doc/layout_png.py`` from the GDS (run ``make layout``
+``signoff/bias.toml``) with the kit's DRC, Magic and netgen LVS, the extraction and its own rows
+on the block alone. The figures are made by ``doc/layout_png.py`` from the GDS (run ``make layout``
 first). The amplifier, the start-up circuit, the heater driver and the steered driver are not
 drawn yet, and the main configuration simulates only the core's extraction.
 
