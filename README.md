@@ -46,7 +46,9 @@ from the Verilog-A model fitted at the same corner.
 
 The main configuration ended SIGNOFF FAIL in that run for one reason: the heater coupling row,
 listed as unmet since the CI run of 346f826, was met at all three corners, so its pending row had
-to go. It is removed now, and the CI run of da80e93 had read the same figures. Every other row was
+to go. It is removed now, and the CI run of da80e93 had read the same figures. The next clean-clone
+CI run, of 7291f96, took 59 min 20 s, printed the same table and ended SIGNOFF OPEN (exit 0), with
+every configuration passed. Every other row was
 met, apart from the three unmet rows listed in `signoff/pending` (VREF noise, d(k) noise and the
 lock-in noise, all set by the present amplifier). The earlier CI runs of da80e93 and 0264d9b had
 failed on one or two of tempco's 30 mismatch seeds, whose settle run stopped on its first step at a
