@@ -232,11 +232,13 @@ poly.
 Sign-off of the load and the bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/load.toml`` and ``signoff run signoff/bias.toml`` on commit 0b69100, both
-SIGNOFF PASS. The load's bench (``benches/blocks/load_balance.sp``) holds VREF at 1.2 V and both
-collectors at 1.19 V and feeds 0.87 uA into VCG in place of the bias block's copy of its
-reference. With the collectors held and the cascodes saturated, the cascodes set the currents, so
-the ratio shows the cascodes' and the wiring's balance. The bias block's bench
+``signoff run signoff/bias.toml`` on commit 0b69100 and ``signoff run signoff/load.toml`` with the
+load's present bench, both SIGNOFF PASS. The load's bench (``benches/blocks/load_balance.sp``)
+sinks the core's 2 uA from each collector, holds VREF at 1.2 V and feeds 0.87 uA into VCG in place
+of the bias block's copy of its reference. The cascodes then pass equal currents, so the ratio of
+the two load drops shows the loads' balance. A first form of the bench held both collectors at a
+voltage, and its current ratio showed only the cascodes, which set the currents there. The bias
+block's bench
 (``benches/blocks/bias_divider.sp``) holds VREF at 1.2 V and VCG at 2.0 V. The extractions hold
 capacitance only, so both rows read exactly the schematic's figures.
 
@@ -259,7 +261,7 @@ capacitance only, so both rows read exactly the schematic's figures.
      - 436 fF
      - 881 fF, 809 fF of it on VSS
    * - row
-     - I(D1)/I(D2) = 1.000 at the three corners (0.98 to 1.02)
+     - drop ratio RL1/RL2 = 1.000 at the three corners (0.98 to 1.02), drops 0.450 to 0.540 V
      - VB/VREF = 0.86957 at the three corners (0.86783 to 0.87130)
 
 Both extractions drop the shorted dummies in LVS, as the core's does. The planted fault

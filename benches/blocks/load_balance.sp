@@ -1,4 +1,4 @@
-* load alone: load currents with VREF forced and both collectors held just below it
+* load alone: the two load drops with equal collector currents, VREF forced
 VDD vdd 0 {vdd}
 VVREF vref 0 1.2
 
@@ -7,20 +7,20 @@ VVREF vref 0 1.2
 * cascodes are off.
 IVCG vdd vcg 0.87u
 
-* collectors at 1.19 V, each through its own zero-volt source
-VCOL col 0 1.19
-VC1 col c1 0
-VC2 col c2 0
+* each collector sinks the core's 2 uA, so the cascodes pass equal currents and the loads alone
+* set the two drops
+IC1 c1 0 2u
+IC2 c2 0 2u
 
 XDUT vdd 0 c1 c2 d1 d2 vcg vref load
 
 .control
 op
-let id1 = i(VC1)
-let id2 = i(VC2)
-let ratio = id1 / id2
+let drop_v = v(vdd) - v(d1)
+let drop_ratio = drop_v / (v(vdd) - v(d2))
 let headroom_v = v(d1) - v(c1)
-echo "ratio = $&ratio"
+echo "drop_ratio = $&drop_ratio"
+echo "drop_v = $&drop_v"
 echo "headroom_v = $&headroom_v"
 .endc
 .end
