@@ -98,8 +98,9 @@ The table comes from ``signoff run signoff/syltrimref.toml`` in the CI run of co
 (``bash .ci/run`` in a clean clone with an empty HOME), and the later sections name their own
 runs. The core (pair, R1, R2, trim
 array and heaters) is simulated from its Magic extraction of the layout drawn by
-``layout/core.py``. The load, amplifier, bias, start-up, heater driver and buffers are not drawn
-and are simulated from their transistor netlists with estimated wire loads. Model figures come
+``layout/core.py``. The load and the bias are drawn too (``doc/layout.rst``), but like the
+amplifier, start-up, heater drivers and buffers, which are not drawn, they are simulated from their
+transistor netlists with estimated wire loads. Model figures come
 from the Verilog-A model fitted to those simulations at the same corner. The three corners are tt
 (3.0 V, 25 C), slow_cold (ss with wcs passives, 2.7 V, -20 C) and fast_hot (ff with bcs passives,
 3.6 V, 85 C).
@@ -490,7 +491,10 @@ mode.
 Area
 ----
 
-The core is drawn, and the other blocks are estimated from their devices. Each device of a block
+The core, the load and the bias are drawn, and the other blocks are estimated from their devices.
+The drawn load and bias take signoff's area figures from the CI run of 7291f96 (the load 29 % above
+its estimate, the bias 2 % below it). The steered driver and its dump heaters, added after these
+estimates, are not in the table yet. Each device of a block
 is drawn by the kit's PCell at its netlist size, and the bounding boxes are summed and doubled
 for spacing and wiring. Capacitor arrays pack nearly solid and take 1.1 times their plates. The
 drawn core takes 4.33 times its devices' area because of the pair's dummy ring and the heaters'
@@ -508,18 +512,18 @@ figures come from ``doc/block_areas.py`` on the drawn core of commit de21f4a.
      - 4753
      - 0
      - 20563
-   * - load
+   * - load (drawn)
      - 2756
      - 0
-     - 5511
+     - 7109
    * - amplifier, with the 200 pF on VREF
      - 3067
      - 136254
      - 156014
-   * - bias
+   * - bias (drawn)
      - 6604
      - 0
-     - 13208
+     - 12985
    * - start-up
      - 138
      - 0
@@ -535,7 +539,7 @@ figures come from ``doc/block_areas.py`` on the drawn core of commit de21f4a.
    * - macro
      -
      -
-     - 206114 (0.21 mm2)
+     - 207489 (0.21 mm2)
 
 The 200 pF on VREF is two thirds of the macro. It halves the sampling step and sets the loop's
 dominant pole (see the design notes), so a chip that already has a large capacitor on its ADC
