@@ -15,6 +15,30 @@ module reset_tb;
 
     int unknown_outputs = 0;
 
+    // A second sequencer powered up in normal mode with no tester clock. TCLK, TEST and LOCKIN
+    // are low and TRIM is 7 from their declarations, which take effect before time zero without
+    // an event, so both clears are low from the start and never fall. Only RSTN moves.
+    localparam int PowerUpCode = 7;
+
+    logic        powerup_tclk   = 1'b0;
+    logic        powerup_test   = 1'b0;
+    logic        powerup_lockin = 1'b0;
+    logic [3:0]  powerup_trim   = 4'(PowerUpCode);
+    logic        powerup_rstn;
+    logic [15:1] powerup_tap;
+    logic        powerup_heat;
+    logic        powerup_sten;
+    logic        powerup_steer;
+    logic        powerup_done = 1'b0;
+
+    trimseq #(
+        .PeriodCycles(PeriodCycles), .PairsPerCode(PairsPerCode), .WarmupPairs(WarmupPairs)
+    ) powerup (
+        .TCLK(powerup_tclk), .RSTN(powerup_rstn), .TEST(powerup_test), .LOCKIN(powerup_lockin),
+        .TRIM(powerup_trim),
+        .TAP(powerup_tap), .HEAT(powerup_heat), .STEN(powerup_sten), .STEER(powerup_steer)
+    );
+
     function automatic int unknown_bits(input logic [17:0] outputs);
         int count = 0;
         for (int k = 0; k < 18; k++)
@@ -48,6 +72,32 @@ module reset_tb;
     task automatic expect_steered(input string where, input int code, input logic near);
         expect_all(where, code, 1'b0, 1'b1, near);
     endtask
+
+    // The powered-up sequencer must show TRIM with the heater and the steering off
+    task automatic expect_powerup(input string where);
+        int unknown;
+        unknown = unknown_bits({powerup_tap, powerup_heat, powerup_sten, powerup_steer});
+        unknown_outputs += unknown;
+        if (unknown > 0)
+            $display("FAIL: %s: %0d unknown outputs (TAP %b HEAT %b STEN %b STEER %b)",
+                     where, unknown, powerup_tap, powerup_heat, powerup_sten, powerup_steer);
+        if (powerup_tap !== one_hot(PowerUpCode) || powerup_heat !== 1'b0
+            || powerup_sten !== 1'b0 || powerup_steer !== 1'b0) begin
+            failures++;
+            $display("FAIL: %s: TAP %b HEAT %b STEN %b STEER %b, expected code %0d HEAT 0 STEN 0 STEER 0",
+                     where, powerup_tap, powerup_heat, powerup_sten, powerup_steer, PowerUpCode);
+        end
+    endtask
+
+    // Power-up in normal mode: RSTN unknown, low at 10 ns, high at 1 us, and no TCLK edge
+    initial begin
+        powerup_rstn = 1'bx;
+        #10ns powerup_rstn = 1'b0;
+        #90ns expect_powerup("power-up in normal mode, RSTN low, no clock");
+        #900ns powerup_rstn = 1'b1;
+        #Dwell expect_powerup("power-up in normal mode, RSTN released, no clock");
+        powerup_done = 1'b1;
+    end
 
     task automatic clock_edge();
         tclk = 1'b1;
@@ -177,6 +227,7 @@ module reset_tb;
             #Dwell expect_outputs($sformatf("normal mode, TRIM %0d", code), code, 1'b0);
         end
 
+        wait (powerup_done);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);
         $finish;
