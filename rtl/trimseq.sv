@@ -125,8 +125,9 @@ module trimseq #(
     end
 
     // The outputs are registered from the counters, one TCLK behind them. The first half period
-    // then starts at the first edge after the clear and lasts exactly HalfCycles, and STEER
-    // comes straight from a flip-flop because every glitch on it would kick VREF.
+    // then starts at the first edge after the clear and lasts exactly HalfCycles. Every glitch
+    // on STEER would kick VREF, so it is a flip-flop gated only by lockin_clear_n, which is
+    // static through the lock-in sequence.
     always_ff @(posedge TCLK or negedge lockin_clear_n) begin
         if (!lockin_clear_n) begin
             steering    <= 1'b0;
@@ -141,12 +142,14 @@ module trimseq #(
         end
     end
 
-    // Output select
+    // Output select. HEAT, STEN and STEER are gated with their clears, which is the flip-flops'
+    // own function on silicon, so they read 0 whenever a clear is held, also in simulation where
+    // a clear low from time zero never gives the flip-flops an edge.
     assign TAP   = (step_clear_n && !finished)     ? step_tap
                  : (lockin_clear_n && !lockin_done) ? lockin_tap
                  : one_hot(TRIM);
-    assign HEAT  = step_heat;
-    assign STEN  = steering;
-    assign STEER = near;
+    assign HEAT  = step_clear_n & step_heat;
+    assign STEN  = lockin_clear_n & steering;
+    assign STEER = lockin_clear_n & near;
 
 endmodule
