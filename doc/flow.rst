@@ -41,11 +41,11 @@ slow library (1.08 V, 125 C) and hold with the fast one (1.32 V, -40 C).
      - 0
      - 0
    * - worst setup slack, slow corner
-     - 27.5 ns
+     - 27.0 ns
      - at least 0
    * - worst hold slack, fast corner
-     - 0.088 ns
+     - 0.085 ns
      - at least 0
 
-The figures come from ``signoff sim signoff/syltrimref.toml flow`` on the working tree after
-commit 9509517, which took 106 s.
+The figures come from ``signoff sim signoff/syltrimref.toml flow`` on commit 9f468f2, which took
+93 s.
