@@ -125,9 +125,8 @@ module trimseq #(
     end
 
     // The outputs are registered from the counters, one TCLK behind them. The first half period
-    // then starts at the first edge after the clear and lasts exactly HalfCycles. Every glitch
-    // on STEER would kick VREF, so it is a flip-flop gated only by lockin_clear_n, which is
-    // static through the lock-in sequence.
+    // then starts at the first edge after the clear and lasts exactly HalfCycles, and STEER
+    // comes from a flip-flop because every glitch on it would kick VREF.
     always_ff @(posedge TCLK or negedge lockin_clear_n) begin
         if (!lockin_clear_n) begin
             steering    <= 1'b0;
@@ -144,7 +143,8 @@ module trimseq #(
 
     // Output select. HEAT, STEN and STEER are gated with their clears, which is the flip-flops'
     // own function on silicon, so they read 0 whenever a clear is held, also in simulation where
-    // a clear low from time zero never gives the flip-flops an edge.
+    // a clear low from time zero never gives the flip-flops an edge. lockin_clear_n is static
+    // through the lock-in sequence, so STEER stays glitch-free.
     assign TAP   = (step_clear_n && !finished)     ? step_tap
                  : (lockin_clear_n && !lockin_done) ? lockin_tap
                  : one_hot(TRIM);

@@ -48,19 +48,26 @@ module reset_tb;
     endfunction
 
     // Every check counts its unknown outputs, then compares the known ones
-    task automatic expect_all(input string where, input int code, input logic heated,
-                              input logic steering, input logic near);
+    task automatic check(input string where, input logic [15:1] taps, input logic heat_out,
+                         input logic sten_out, input logic steer_out, input int code,
+                         input logic heated, input logic steering, input logic near);
         int unknown;
-        unknown = unknown_bits({tap, heat, sten, steer});
+        unknown = unknown_bits({taps, heat_out, sten_out, steer_out});
         unknown_outputs += unknown;
         if (unknown > 0)
             $display("FAIL: %s: %0d unknown outputs (TAP %b HEAT %b STEN %b STEER %b)",
-                     where, unknown, tap, heat, sten, steer);
-        if (tap !== one_hot(code) || heat !== heated || sten !== steering || steer !== near) begin
+                     where, unknown, taps, heat_out, sten_out, steer_out);
+        if (taps !== one_hot(code) || heat_out !== heated || sten_out !== steering
+            || steer_out !== near) begin
             failures++;
             $display("FAIL: %s: TAP %b HEAT %b STEN %b STEER %b, expected code %0d HEAT %b STEN %b STEER %b",
-                     where, tap, heat, sten, steer, code, heated, steering, near);
+                     where, taps, heat_out, sten_out, steer_out, code, heated, steering, near);
         end
+    endtask
+
+    task automatic expect_all(input string where, input int code, input logic heated,
+                              input logic steering, input logic near);
+        check(where, tap, heat, sten, steer, code, heated, steering, near);
     endtask
 
     // Stepped and normal mode, steering off
@@ -75,18 +82,8 @@ module reset_tb;
 
     // The powered-up sequencer must show TRIM with the heater and the steering off
     task automatic expect_powerup(input string where);
-        int unknown;
-        unknown = unknown_bits({powerup_tap, powerup_heat, powerup_sten, powerup_steer});
-        unknown_outputs += unknown;
-        if (unknown > 0)
-            $display("FAIL: %s: %0d unknown outputs (TAP %b HEAT %b STEN %b STEER %b)",
-                     where, unknown, powerup_tap, powerup_heat, powerup_sten, powerup_steer);
-        if (powerup_tap !== one_hot(PowerUpCode) || powerup_heat !== 1'b0
-            || powerup_sten !== 1'b0 || powerup_steer !== 1'b0) begin
-            failures++;
-            $display("FAIL: %s: TAP %b HEAT %b STEN %b STEER %b, expected code %0d HEAT 0 STEN 0 STEER 0",
-                     where, powerup_tap, powerup_heat, powerup_sten, powerup_steer, PowerUpCode);
-        end
+        check(where, powerup_tap, powerup_heat, powerup_sten, powerup_steer, PowerUpCode,
+              1'b0, 1'b0, 1'b0);
     endtask
 
     // Power-up in normal mode: RSTN unknown, low at 10 ns, high at 1 us, and no TCLK edge
