@@ -48,9 +48,10 @@ The main configuration ended SIGNOFF FAIL in that run for one reason: the heater
 listed as unmet since the CI run of 346f826, was met at all three corners, so its pending row had
 to go. It is removed now, and the CI run of da80e93 had read the same figures. The next clean-clone
 CI run, of 7291f96, took 59 min 20 s, printed the same table and ended SIGNOFF OPEN (exit 0), with
-every configuration passed. The clean-clone CI run of d2471dd, after the sequencer's HEAT, STEN and
-STEER were gated with their clears, took 65 min 43 s and ended the same way. Every figure of signoff's table in that run reads as in
-the table below at its precision, but the flow's slack, which the table gives from that run. Every other row was
+every configuration passed. The clean-clone CI runs of d2471dd and 4532ea0, after the sequencer's HEAT,
+STEN and STEER were gated with their clears, took 65 min 43 s and 66 min 46 s and ended the same
+way. Every figure of signoff's table in both reads as in the table below at its precision, but the
+flow's slack, which the table gives from those runs. Every other row was
 met, apart from the three unmet rows listed in `signoff/pending` (VREF noise, d(k) noise and the
 lock-in noise, all set by the present amplifier). The earlier CI runs of da80e93 and 0264d9b had
 failed on one or two of tempco's 30 mismatch seeds, whose settle run stopped on its first step at a
