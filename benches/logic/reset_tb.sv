@@ -15,28 +15,49 @@ module reset_tb;
 
     int unknown_outputs = 0;
 
-    // A second sequencer powered up in normal mode with no tester clock. TCLK, TEST and LOCKIN
-    // are low and TRIM is 7 from their declarations, which take effect before time zero without
-    // an event, so both clears are low from the start and never fall. Only RSTN moves.
-    localparam int PowerUpCode = 7;
+    // Two more sequencers powered up in normal mode with no tester clock, one with LOCKIN low
+    // and one with it high, which then run the stepped and the lock-in sequence. TCLK, TEST,
+    // LOCKIN and TRIM are set in their declarations, which take effect before time zero without
+    // an event, so every clear is low from the start and only RSTN moves until TEST rises.
+    localparam int PowerUpCode  = 7;
+    localparam int PowerUpEdges = 150;
+    localparam int HalfCycles   = PeriodCycles / 2;
+    localparam int WarmupHalves = 4 * WarmupPairs;
+    localparam int CodeHalves   = 4 * PairsPerCode;
+    localparam int Halves       = WarmupHalves + 16 * CodeHalves;
 
-    logic        powerup_tclk   = 1'b0;
-    logic        powerup_test   = 1'b0;
-    logic        powerup_lockin = 1'b0;
-    logic [3:0]  powerup_trim   = 4'(PowerUpCode);
+    logic        powerup_tclk = 1'b0;
+    logic        powerup_test = 1'b0;
+    logic [3:0]  powerup_trim = 4'(PowerUpCode);
     logic        powerup_rstn;
-    logic [15:1] powerup_tap;
-    logic        powerup_heat;
-    logic        powerup_sten;
-    logic        powerup_steer;
     logic        powerup_done = 1'b0;
+
+    logic        stepped_lockin = 1'b0;
+    logic [15:1] stepped_tap;
+    logic        stepped_heat;
+    logic        stepped_sten;
+    logic        stepped_steer;
+
+    logic        steered_lockin = 1'b1;
+    logic [15:1] steered_tap;
+    logic        steered_heat;
+    logic        steered_sten;
+    logic        steered_steer;
 
     trimseq #(
         .PeriodCycles(PeriodCycles), .PairsPerCode(PairsPerCode), .WarmupPairs(WarmupPairs)
-    ) powerup (
-        .TCLK(powerup_tclk), .RSTN(powerup_rstn), .TEST(powerup_test), .LOCKIN(powerup_lockin),
+    ) stepped_powerup (
+        .TCLK(powerup_tclk), .RSTN(powerup_rstn), .TEST(powerup_test), .LOCKIN(stepped_lockin),
         .TRIM(powerup_trim),
-        .TAP(powerup_tap), .HEAT(powerup_heat), .STEN(powerup_sten), .STEER(powerup_steer)
+        .TAP(stepped_tap), .HEAT(stepped_heat), .STEN(stepped_sten), .STEER(stepped_steer)
+    );
+
+    trimseq #(
+        .PeriodCycles(PeriodCycles), .PairsPerCode(PairsPerCode), .WarmupPairs(WarmupPairs)
+    ) steered_powerup (
+        .TCLK(powerup_tclk), .RSTN(powerup_rstn), .TEST(powerup_test), .LOCKIN(steered_lockin),
+        .TRIM(powerup_trim),
+        .TAP(steered_tap), .HEAT(steered_heat), .STEN(steered_sten), .STEER(steered_steer)
     );
 
     function automatic int unknown_bits(input logic [17:0] outputs);
@@ -80,19 +101,53 @@ module reset_tb;
         expect_all(where, code, 1'b0, 1'b1, near);
     endtask
 
-    // The powered-up sequencer must show TRIM with the heater and the steering off
-    task automatic expect_powerup(input string where);
-        check(where, powerup_tap, powerup_heat, powerup_sten, powerup_steer, PowerUpCode,
-              1'b0, 1'b0, 1'b0);
+    // Both powered-up sequencers, edges TCLK edges after TEST rose, or in normal mode before it
+    task automatic expect_powerup(input string where, input int edges, input logic testing);
+        int h;
+        int position;
+        if (testing && edges < 32)
+            check({where, ", stepped"}, stepped_tap, stepped_heat, stepped_sten, stepped_steer,
+                  edges % 16, edges >= 16, 1'b0, 1'b0);
+        else
+            check({where, ", stepped"}, stepped_tap, stepped_heat, stepped_sten, stepped_steer,
+                  PowerUpCode, 1'b0, 1'b0, 1'b0);
+
+        // Lock-in: half h counts from the first edge, the warm-up alternates near and dump at
+        // code 0, and each code's first half of periods runs near then dump and its second half
+        // dump then near
+        h = (edges - 1) / HalfCycles;
+        position = (h - WarmupHalves) % CodeHalves;
+        if (testing && edges == 0)
+            check({where, ", lock-in"}, steered_tap, steered_heat, steered_sten, steered_steer,
+                  0, 1'b0, 1'b0, 1'b0);
+        else if (testing && h < WarmupHalves)
+            check({where, ", lock-in"}, steered_tap, steered_heat, steered_sten, steered_steer,
+                  0, 1'b0, 1'b1, h % 2 == 0);
+        else if (testing && h < Halves)
+            check({where, ", lock-in"}, steered_tap, steered_heat, steered_sten, steered_steer,
+                  (h - WarmupHalves) / CodeHalves, 1'b0, 1'b1,
+                  (position % 2 == 0) != (position >= CodeHalves / 2));
+        else
+            check({where, ", lock-in"}, steered_tap, steered_heat, steered_sten, steered_steer,
+                  PowerUpCode, 1'b0, 1'b0, 1'b0);
     endtask
 
-    // Power-up in normal mode: RSTN unknown, low at 10 ns, high at 1 us, and no TCLK edge
+    // Power-up in normal mode: RSTN unknown, low at 10 ns, high at 1 us, and no TCLK edge. Then
+    // TEST rises and TCLK runs through both sequences and past their ends.
     initial begin
         powerup_rstn = 1'bx;
         #10ns powerup_rstn = 1'b0;
-        #90ns expect_powerup("power-up in normal mode, RSTN low, no clock");
+        #90ns expect_powerup("power-up in normal mode, RSTN low, no clock", 0, 1'b0);
         #900ns powerup_rstn = 1'b1;
-        #Dwell expect_powerup("power-up in normal mode, RSTN released, no clock");
+        #Dwell expect_powerup("power-up in normal mode, RSTN released, no clock", 0, 1'b0);
+        powerup_test = 1'b1;
+        #Recovery expect_powerup("power-up, TEST raised", 0, 1'b1);
+        for (int edges = 1; edges <= PowerUpEdges; edges++) begin
+            #Dwell powerup_tclk = 1'b1;
+            #ClockHigh powerup_tclk = 1'b0;
+            #Dwell expect_powerup($sformatf("power-up, edge %0d after TEST raised", edges), edges,
+                                  1'b1);
+        end
         powerup_done = 1'b1;
     end
 
