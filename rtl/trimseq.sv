@@ -30,12 +30,15 @@ module trimseq #(
 
     // TEST, and LOCKIN between the two sequences, clear without a clock. The release of these
     // clears is not synchronised to TCLK, so the tester must not raise TCLK within a recovery
-    // time of TEST or LOCKIN changing.
+    // time of TEST or LOCKIN changing. The ~RSTN term is redundant logic, RSTN & TEST & ~LOCKIN
+    // and RSTN & TEST & LOCKIN on silicon, but with it RSTN falling from unknown makes each clear
+    // fall in simulation whatever TEST and LOCKIN are, so that a reset with TEST low from time
+    // zero still clears the flip-flops.
     logic step_clear_n;
     logic lockin_clear_n;
 
-    assign step_clear_n   = RSTN & TEST & ~LOCKIN;
-    assign lockin_clear_n = RSTN & TEST & LOCKIN;
+    assign step_clear_n   = RSTN & (TEST & ~LOCKIN | ~RSTN);
+    assign lockin_clear_n = RSTN & (TEST & LOCKIN | ~RSTN);
 
     // Stepped mode
 
@@ -142,9 +145,9 @@ module trimseq #(
     end
 
     // Output select. HEAT, STEN and STEER are gated with their clears, which is the flip-flops'
-    // own function on silicon, so they read 0 whenever a clear is held, also in simulation where
-    // a clear low from time zero never gives the flip-flops an edge. lockin_clear_n is static
-    // through the lock-in sequence, so STEER stays glitch-free.
+    // own function on silicon, so they read 0 whenever a clear is held, also in simulation before
+    // a clear has fallen. lockin_clear_n is static through the lock-in sequence, so STEER stays
+    // glitch-free.
     assign TAP   = (step_clear_n && !finished)     ? step_tap
                  : (lockin_clear_n && !lockin_done) ? lockin_tap
                  : one_hot(TRIM);
