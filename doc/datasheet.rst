@@ -212,11 +212,12 @@ heater loop bench, which turns HEAT on within one run, reads VREF 9, 8 and 11 uV
 heater has settled (``heaterloop.vref_shift_uv``). The design notes give the runs.
 
 The sequencer passes its self-checking testbench and its reset test with no failure and no unknown
-output. The reset test includes a power-up in normal mode with no tester clock, after which HEAT,
-STEN and STEER must read 0 with RSTN low and after its release. Its routed layout from the stock
-OpenROAD flow has no routing violation, 27.0 ns of setup slack at the slow corner and 0.085 ns of
-hold slack at the fast corner, both with a 5 % derate (``signoff sim`` of the flow on commit
-9f468f2).
+output. The reset test includes a power-up in normal mode with no tester clock and TEST low,
+after which HEAT, STEN and STEER must read 0 with RSTN low and after its release, and then both
+test sequences entered by raising TEST must run with every output known. Its routed layout from
+the stock OpenROAD flow has no routing violation, 26.9 ns of setup slack at the slow corner and
+0.088 ns of hold slack at the fast corner, both with a 5 % derate (``signoff sim`` of the flow on
+commit 2560090).
 
 Test-mode trim
 --------------

@@ -166,10 +166,10 @@ settle it.
      - Steps of 12 us (20 us for step 16, where the heater turns on), shorter normal-mode runs,
        the transients at trtol 7 and a temperature sweep without operating points.
      - The bench times in the README.
-   * - Powered up in normal mode with no clock edge, Icarus left HEAT, STEN and STEER unknown
+   * - Powered up with TEST low and no clock edge, Icarus left outputs and counters unknown
        after reset.
      - minor
-     - The three outputs are gated with their clears.
+     - Each clear has a redundant ~RSTN term; HEAT, STEN and STEER are gated with their clears.
      - ``logic_reset`` row, the reset testbench's power-up case.
 
 Review of the plan beyond the specification

@@ -41,11 +41,11 @@ slow library (1.08 V, 125 C) and hold with the fast one (1.32 V, -40 C).
      - 0
      - 0
    * - worst setup slack, slow corner
-     - 27.0 ns
+     - 26.9 ns
      - at least 0
    * - worst hold slack, fast corner
-     - 0.085 ns
+     - 0.088 ns
      - at least 0
 
-The figures come from ``signoff sim signoff/syltrimref.toml flow`` on commit 9f468f2, which took
-93 s.
+The figures come from ``signoff sim signoff/syltrimref.toml flow`` on commit 2560090, which took
+102 s.

@@ -128,14 +128,16 @@ Reset testbench
 ``benches/logic/reset_tb.sv`` drives the sequencer alone and counts every output bit that is
 unknown where it must be known, STEN and STEER included. Its lock-in parameters are N = 4, one pair
 a code and one pair of warm-up, so code k starts at edge 9 + 8k and the sequence ends after edge 136.
-The first case runs on a second instance from time zero, beside the others. The rest run in order
-on the first instance:
+The first case runs on two more instances from time zero, beside the others. The rest run in
+order on the first instance:
 
-#. A sequencer powers up in normal mode with no tester clock. TCLK, TEST and LOCKIN are low and
-   TRIM is 7 from time zero, RSTN is unknown, falls at 10 ns and rises at 1 us, and TCLK never
-   rises. Both clears are low from the start, so the flip-flops see no edge. 90 ns after RSTN
-   falls and 1 us after it rises, TAP must show code 7 and HEAT, STEN and STEER must be 0, with
-   every output counted.
+#. Two sequencers power up in normal mode with no tester clock, sharing TCLK, RSTN and TEST.
+   TCLK and TEST are low, TRIM is 7, and LOCKIN is low on one and high on the other, all from
+   time zero, so every clear is low from the start. RSTN is unknown, falls at 10 ns and rises
+   at 1 us. 90 ns after RSTN falls and 1 us after it rises, TAP must show code 7 and HEAT, STEN
+   and STEER must be 0. Then TEST rises and TCLK runs 150 edges: the first sequencer must step
+   through the 32 steps and the second through the whole lock-in sequence, both checked at entry
+   and after every edge, and both must then hold TRIM. Every output is counted.
 #. RSTN falls with every other pin unknown, and TCLK is toggled through unknown. TAP follows
    TRIM in normal mode, so an unknown TRIM must give an unknown TAP, and only HEAT, STEN and STEER
    are counted there.
