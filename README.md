@@ -50,8 +50,9 @@ to go. It is removed now, and the CI run of da80e93 had read the same figures. T
 CI run, of 7291f96, took 59 min 20 s, printed the same table and ended SIGNOFF OPEN (exit 0), with
 every configuration passed. The clean-clone CI runs of d2471dd and 4532ea0, after the sequencer's HEAT,
 STEN and STEER were gated with their clears, took 65 min 43 s and 66 min 46 s and ended the same
-way. Every figure of signoff's table in both reads as in the table below at its precision, but the
-flow's slack, which the table gives from those runs. Every other row was
+way, and so did that of e53c20e, after each clear took a redundant ~RSTN term, in 80 min 10 s.
+Every figure of signoff's table in all three reads as in the table below at its precision, but the
+flow's slack, which the table gives from the run of e53c20e. Every other row was
 met, apart from the three unmet rows listed in `signoff/pending` (VREF noise, d(k) noise and the
 lock-in noise, all set by the present amplifier). The earlier CI runs of da80e93 and 0264d9b had
 failed on one or two of tempco's 30 mismatch seeds, whose settle run stopped on its first step at a
@@ -95,7 +96,7 @@ those starts. The datasheet is `doc/datasheet.rst`.
 | model against transistors, every code, -20 to 85 C | model | 0.070 mV | 0.057 mV | 0.136 mV | 0.3 mV |
 | model's VREF at its procedure's code | model | 1.19815 V | 1.19783 V | 1.20109 V | 1.188 to 1.212 V (project row) |
 | sequencer testbench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
-| routing violations, setup slack (slow), hold slack (fast), 5 % derate | flow | 0, 27.0 ns, 0.085 ns | | | 0, 0 ns, 0 ns |
+| routing violations, setup slack (slow), hold slack (fast), 5 % derate | flow | 0, 26.9 ns, 0.088 ns | | | 0, 0 ns, 0 ns |
 | steered mode: pair's lock-in rise per mW at 1 kHz, imbalance, its spread | steer | 0.0199 K/mW, 0.0003 %, 0.035 % | | | 0.05 %, 0.1 % (project rows) |
 | steered mode: near heaters' power, worst VCE, I(VDD) step | steer | 32.6 mW, 0.947 V, -0.006 % | 31.4 mW, 0.994 V, -0.015 % | 33.3 mW, 0.888 V, 0.003 % | 1.3 V, 1 % (project rows) |
 | steered mode: pair's lock-in rise | steer | 0.646 K | 0.624 K | 0.661 K | 0.5 K (project row) |
