@@ -15,41 +15,27 @@ module lockin_tb #(
     localparam logic [3:0] TrimCode  = 4'd10;
     localparam logic [3:0] TrimLater = 4'd5;
 
-    localparam int HalfCycles   = PeriodCycles / 2;
-    localparam int WarmupHalves = 4 * WarmupPairs;
-    localparam int CodeHalves   = 4 * PairsPerCode;
-    localparam int Halves       = WarmupHalves + 16 * CodeHalves;
     localparam int FinishedHalves = 8;
 
     `include "tester.svh"
 
     int halves = 0;
 
-    // Expected order
-    // Half h counts from the first TCLK edge after the clear. The warm-up alternates near and
-    // dump at code 0, each code's first half of periods runs near then dump and its second half
-    // dump then near, and the finished state shows TRIM with the steering off.
+    // Expected order, from tester.svh; the finished state shows TRIM with the steering off
     function automatic string half_name(input int h);
         if (h < WarmupHalves)
             return $sformatf("warm-up half %0d", h);
         if (h < Halves)
-            return $sformatf("code %0d half %0d", (h - WarmupHalves) / CodeHalves,
-                             (h - WarmupHalves) % CodeHalves);
+            return $sformatf("code %0d half %0d", half_code(h), (h - WarmupHalves) % CodeHalves);
         return $sformatf("finished, half %0d", h - Halves);
     endfunction
 
     task automatic expected_half(input int h, output logic [15:1] taps, output logic steering,
                                  output logic near);
-        int position;
-        if (h < WarmupHalves) begin
-            taps = one_hot(0);
+        if (h < Halves) begin
+            taps = one_hot(half_code(h));
             steering = 1'b1;
-            near = (h % 2 == 0);
-        end else if (h < Halves) begin
-            position = (h - WarmupHalves) % CodeHalves;
-            taps = one_hot((h - WarmupHalves) / CodeHalves);
-            steering = 1'b1;
-            near = (position % 2 == 0) != (position >= CodeHalves / 2);
+            near = half_near(h);
         end else begin
             taps = one_hot(trim);
             steering = 1'b0;

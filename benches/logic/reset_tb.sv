@@ -21,10 +21,6 @@ module reset_tb;
     // an event, so every clear is low from the start and only RSTN moves until TEST rises.
     localparam int PowerUpCode  = 7;
     localparam int PowerUpEdges = 150;
-    localparam int HalfCycles   = PeriodCycles / 2;
-    localparam int WarmupHalves = 4 * WarmupPairs;
-    localparam int CodeHalves   = 4 * PairsPerCode;
-    localparam int Halves       = WarmupHalves + 16 * CodeHalves;
 
     logic        powerup_tclk = 1'b0;
     logic        powerup_test = 1'b0;
@@ -101,35 +97,36 @@ module reset_tb;
         expect_all(where, code, 1'b0, 1'b1, near);
     endtask
 
-    // Both powered-up sequencers, edges TCLK edges after TEST rose, or in normal mode before it
+    // Both powered-up sequencers, edges TCLK edges after TEST rose, or in normal mode before it.
+    // Outside a sequence both show TRIM with the heater and the steering off.
     task automatic expect_powerup(input string where, input int edges, input logic testing);
         int h;
-        int position;
-        if (testing && edges < 32)
-            check({where, ", stepped"}, stepped_tap, stepped_heat, stepped_sten, stepped_steer,
-                  edges % 16, edges >= 16, 1'b0, 1'b0);
-        else
-            check({where, ", stepped"}, stepped_tap, stepped_heat, stepped_sten, stepped_steer,
-                  PowerUpCode, 1'b0, 1'b0, 1'b0);
-
-        // Lock-in: half h counts from the first edge, the warm-up alternates near and dump at
-        // code 0, and each code's first half of periods runs near then dump and its second half
-        // dump then near
+        int stepped_code;
+        logic stepped_heated;
+        int steered_code;
+        logic steering;
+        logic near;
         h = (edges - 1) / HalfCycles;
-        position = (h - WarmupHalves) % CodeHalves;
-        if (testing && edges == 0)
-            check({where, ", lock-in"}, steered_tap, steered_heat, steered_sten, steered_steer,
-                  0, 1'b0, 1'b0, 1'b0);
-        else if (testing && h < WarmupHalves)
-            check({where, ", lock-in"}, steered_tap, steered_heat, steered_sten, steered_steer,
-                  0, 1'b0, 1'b1, h % 2 == 0);
-        else if (testing && h < Halves)
-            check({where, ", lock-in"}, steered_tap, steered_heat, steered_sten, steered_steer,
-                  (h - WarmupHalves) / CodeHalves, 1'b0, 1'b1,
-                  (position % 2 == 0) != (position >= CodeHalves / 2));
-        else
-            check({where, ", lock-in"}, steered_tap, steered_heat, steered_sten, steered_steer,
-                  PowerUpCode, 1'b0, 1'b0, 1'b0);
+        stepped_code = PowerUpCode;
+        stepped_heated = 1'b0;
+        if (testing && edges < 32) begin
+            stepped_code = edges % 16;
+            stepped_heated = edges >= 16;
+        end
+        steered_code = PowerUpCode;
+        steering = 1'b0;
+        near = 1'b0;
+        if (testing && edges == 0) begin
+            steered_code = 0;
+        end else if (testing && h < Halves) begin
+            steered_code = half_code(h);
+            steering = 1'b1;
+            near = half_near(h);
+        end
+        check({where, ", stepped"}, stepped_tap, stepped_heat, stepped_sten, stepped_steer,
+              stepped_code, stepped_heated, 1'b0, 1'b0);
+        check({where, ", lock-in"}, steered_tap, steered_heat, steered_sten, steered_steer,
+              steered_code, 1'b0, steering, near);
     endtask
 
     // Power-up in normal mode: RSTN unknown, low at 10 ns, high at 1 us, and no TCLK edge. Then

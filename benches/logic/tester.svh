@@ -1,4 +1,5 @@
-// Pins of trimseq, its instance and the tap decode, shared by the testbenches. The including
+// Pins of trimseq, its instance, the tap decode and the expected lock-in order, shared by the
+// testbenches. The including
 // module sets PeriodCycles, PairsPerCode and WarmupPairs.
 
     logic        tclk;
@@ -25,4 +26,24 @@
         for (int k = 1; k <= 15; k++)
             taps[k] = (code == k);
         return taps;
+    endfunction
+
+    // Expected lock-in order. Half h counts from the first TCLK edge after the clear: the warm-up
+    // alternates near and dump at code 0, each code's first half of periods runs near then dump
+    // and its second half dump then near, and from half Halves on the sequence is finished.
+    localparam int HalfCycles   = PeriodCycles / 2;
+    localparam int WarmupHalves = 4 * WarmupPairs;
+    localparam int CodeHalves   = 4 * PairsPerCode;
+    localparam int Halves       = WarmupHalves + 16 * CodeHalves;
+
+    function automatic int half_code(input int h);
+        return (h < WarmupHalves) ? 0 : (h - WarmupHalves) / CodeHalves;
+    endfunction
+
+    function automatic logic half_near(input int h);
+        int position;
+        position = (h - WarmupHalves) % CodeHalves;
+        if (h < WarmupHalves)
+            return h % 2 == 0;
+        return (position % 2 == 0) != (position >= CodeHalves / 2);
     endfunction
