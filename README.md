@@ -50,9 +50,10 @@ to go. It is removed now, and the CI run of da80e93 had read the same figures. T
 CI run, of 7291f96, took 59 min 20 s, printed the same table and ended SIGNOFF OPEN (exit 0), with
 every configuration passed. The clean-clone CI runs of d2471dd and 4532ea0, after the sequencer's HEAT,
 STEN and STEER were gated with their clears, took 65 min 43 s and 66 min 46 s and ended the same
-way, and so did that of e53c20e, after each clear took a redundant ~RSTN term, in 80 min 10 s.
-Every figure of signoff's table in all three reads as in the table below at its precision, but the
-flow's slack, which the table gives from the run of e53c20e. Every other row was
+way, and so did those of e53c20e, after each clear took a redundant ~RSTN term, and 03458be, in
+80 min 10 s and 73 min 46 s. Every figure of signoff's table in all four reads as in the table
+below at its precision, but the flow's slack, which the table gives from the runs of e53c20e and
+03458be. Every other row was
 met, apart from the three unmet rows listed in `signoff/pending` (VREF noise, d(k) noise and the
 lock-in noise, all set by the present amplifier). The earlier CI runs of da80e93 and 0264d9b had
 failed on one or two of tempco's 30 mismatch seeds, whose settle run stopped on its first step at a
